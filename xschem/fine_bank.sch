@@ -5,7 +5,6 @@ V {}
 S {}
 E {}
 T {Fine bank} 0 -160 0 0 0.4 0.4 {}
-T {Written by tools/draw_fine_bank.py, which holds the unit and the array: edit that file, not this one.} 0 -200 0 0 0.2 0.2 {}
 C {iopin.sym} 0 -100 0 0 {name=p1 lab=VDD}
 C {iopin.sym} 0 -70 0 0 {name=p2 lab=VSS}
 C {iopin.sym} 0 -40 0 0 {name=p3 lab=OUTP}

@@ -123,4 +123,4 @@ what CI does (`bash .ci/run`).
 | `model/` | Python model (count quantisation so far) |
 | `signoff/` | Sign-off configuration, the locked limits and the pending list |
 | `doc/` | Datasheet, design review and design notes |
-| `tools/` | Writer of the fine bank schematic, datasheet plots |
+| `tools/` | Datasheet plots |
