@@ -84,8 +84,8 @@ Second review of the plan
    * - C1
      - Shared gate nodes wired differently per bit make the 127 to 128 step miss its limits after layout
      - high
-     - Every fine unit has its own gate node and 40 kohm bias resistor, and only lines and rails run between units       c
-     - Rows fine_step_min and fine_step_max on the extracted array ome with the layout, listed as pending
+     - Every fine unit has its own gate node and 40 kohm bias resistor, and only lines and rails run between units
+     - Rows fine_step_min and fine_step_max on the extracted array, which come with the layout and are listed as pending
    * - C2
      - A START held high restarts the FSM every cycle, and a stale GAIN_LOCK survives a new START
      - medium
