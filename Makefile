@@ -5,9 +5,9 @@ SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/netlist/%.spice,$(SCHEMATICS))
 RTL := rtl/mask_gen.sv rtl/counter.sv rtl/estimator.sv rtl/dco_logic.sv
 
-.PHONY: all deps netlist cosim run test signoff clean
+.PHONY: all deps netlist cosim layout run test signoff clean
 
-all: netlist cosim
+all: netlist cosim layout
 
 # Install the Python packages the measurements and tests import
 deps:
@@ -32,6 +32,16 @@ build/cosim/dco_logic.vvp: $(RTL)
 build/cosim/dco_cosim.vvp: $(RTL) rtl/dco_cosim.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ -s dco_cosim $(RTL) rtl/dco_cosim.sv
+
+# Draw the fine bank array
+# The folder is emptied first, because Magic would reload a stale unit cell whose generated devices are gone.
+layout: build/layout/fine_bank.gds
+
+build/layout/fine_bank.gds: layout/fine_bank.tcl
+	rm -rf $(@D)
+	@mkdir -p $(@D)
+	cd $(@D) && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $(CURDIR)/layout/fine_bank.tcl < /dev/null > fine_bank.log 2>&1
+	@test -s $@
 
 # Run the whole circuit through one estimation at typical
 run: deps all

@@ -40,6 +40,10 @@ def steps(capacitance):
     return capacitance[:-1] - capacitance[1:]
 
 
+def fine_steps_khz(codes, c_diff):
+    return shift_hz(steps(by_code(codes, c_diff, FINE_CODES, "fine"))) / 1e3
+
+
 def fine_figures(codes, c_diff):
     capacitance = by_code(codes, c_diff, FINE_CODES, "fine")
     step = steps(capacitance)
@@ -87,10 +91,13 @@ def tuning_figures(banks, codes, c_diff):
     }
 
 
-def measure_fine(path):
+def measure_fine(path, each=False):
     record = tables.read_record(path)
     tables.require(record, ["code", "c_diff"], path)
-    return fine_figures(record["code"], record["c_diff"])
+    figures = fine_figures(record["code"], record["c_diff"])
+    if each:
+        figures["step_khz"] = fine_steps_khz(record["code"], record["c_diff"]).tolist()
+    return figures
 
 
 def measure_tuning(path):
@@ -103,9 +110,14 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="measure.banks")
     parser.add_argument("sweep", choices=["fine", "tuning"])
     parser.add_argument("file")
+    parser.add_argument("--each", action="store_true", help="also print every fine step, in code order")
     args = parser.parse_args(argv)
-    compute = measure_fine if args.sweep == "fine" else measure_tuning
-    tables.run(parser.prog, lambda: compute(tables.locate(args.file)))
+    if args.each and args.sweep != "fine":
+        parser.error("--each applies to the fine sweep only")
+    if args.sweep == "fine":
+        tables.run(parser.prog, lambda: measure_fine(tables.locate(args.file), args.each))
+    else:
+        tables.run(parser.prog, lambda: measure_tuning(tables.locate(args.file)))
 
 
 if __name__ == "__main__":

@@ -96,10 +96,12 @@ def require(record, names, path="record"):
 
 def print_figures(figures):
     for name, value in figures.items():
-        if isinstance(value, int):
-            print(f"{name} = {value}")
-        else:
-            print(f"{name} = {value:.9g}")
+        # A list prints one line a value, under the same name
+        for item in value if isinstance(value, list) else [value]:
+            if isinstance(item, int):
+                print(f"{name} = {item}")
+            else:
+                print(f"{name} = {item:.9g}")
 
 
 def run(program, compute):

@@ -186,6 +186,33 @@ def test_cli_fine_case():
     assert figures["worst_code"] == "127"
 
 
+def test_fine_steps_in_code_order():
+    steps = 20.0 + 10.0 * numpy.linspace(0.0, 1.0, 255) ** 2
+    codes, capacitance = fine_bank(steps)
+    order = numpy.random.default_rng(5).permutation(256)
+    assert banks.fine_steps_khz(codes[order], capacitance[order]) == pytest.approx(steps, rel=1e-9)
+    assert banks.fine_steps_khz(codes, capacitance[::-1]) == pytest.approx(-steps[::-1], rel=1e-9)
+
+
+def test_cli_fine_each_step():
+    # Every step is 26 kHz but the carry from 127 to 128, which is 14 kHz
+    result = run("fine", os.path.join(CASES, "fine_sweep.txt"), "--each")
+    assert result.returncode == 0, result.stderr
+    lines = [line.split(" = ") for line in result.stdout.splitlines()]
+    steps = [float(value) for name, value in lines if name == "step_khz"]
+    print(f"{len(steps)} steps, code 127 to 128 gives {steps[127]:.3f} kHz")
+    assert len(steps) == 255
+    assert steps[127] == pytest.approx(14.0, rel=1e-6)
+    assert steps[:127] + steps[128:] == pytest.approx([26.0] * 254, rel=1e-6)
+    assert dict(lines)["worst_code"] == "127"
+
+
+def test_cli_each_refused_for_tuning():
+    result = run("tuning", os.path.join(CASES, "tuning_sweep.txt"), "--each")
+    assert result.returncode != 0
+    assert result.stdout == ""
+
+
 def test_cli_tuning_case():
     # LSB steps of 2.2 fF with 2.6 fF from 15 to 16, MSB steps of 35.2 fF with 38 fF from 7 to 8, fine range 5.8 fF
     result = run("tuning", os.path.join(CASES, "tuning_sweep.txt"))
@@ -215,10 +242,11 @@ def test_cli_swapped_record_fails():
     ],
     ids=["empty", "no c_diff", "unequal", "missing code", "duplicate code", "garbled line"],
 )
-def test_cli_fine_fails(tmp_path, text):
+@pytest.mark.parametrize("each", [[], ["--each"]], ids=["figures", "each step"])
+def test_cli_fine_fails(tmp_path, text, each):
     path = tmp_path / "fine.txt"
     path.write_text(text)
-    result = run("fine", str(path))
+    result = run("fine", str(path), *each)
     print(result.stderr.strip())
     assert result.returncode != 0
     assert result.stdout == ""

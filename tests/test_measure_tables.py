@@ -107,3 +107,13 @@ def test_print_figures(capsys):
         "worst_code = 17",
         "fine_range_mhz = -6.4",
     ]
+
+
+def test_print_figures_list(capsys):
+    tables.print_figures({"step_khz": [26.0, 14.5, -3.25], "worst_code": 1})
+    assert capsys.readouterr().out.splitlines() == [
+        "step_khz = 26",
+        "step_khz = 14.5",
+        "step_khz = -3.25",
+        "worst_code = 1",
+    ]

@@ -1,0 +1,263 @@
+# Fine bank array
+
+# Units: every coordinate below is in um
+set pitch 9.0          ;# unit cell, square: the series MIM keeps 1.34 um (capm.11) from both shunt plates
+set columns 16         ;# active units a row, each row one side
+set pair_rows 16       ;# a P row and an N row each, so a side is a 16 x 16 grid
+set track_y0 3.9       ;# LINE[0] track centre, just above the gate contact
+set track_pitch 0.6    ;# metal2 0.3 wide and 0.3 apart
+set vdd_y 3.2
+set rail_y {7.65 8.15} ;# tank rail, 1.75 um from this unit's shunt top plate and from the next row's
+
+proc rect {layer x1 y1 x2 y2} {
+    box ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
+}
+
+# Via with square metal pads on both sides
+proc via {type x y size pad lower upper} {
+    set half [expr {$size / 2.0}]
+    set padhalf [expr {$pad / 2.0}]
+    rect $lower [expr {$x - $padhalf}] [expr {$y - $padhalf}] [expr {$x + $padhalf}] [expr {$y + $padhalf}]
+    rect $upper [expr {$x - $padhalf}] [expr {$y - $padhalf}] [expr {$x + $padhalf}] [expr {$y + $padhalf}]
+    rect $type [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+proc track_y {bit} {
+    expr {$::track_y0 + $bit * $::track_pitch}
+}
+
+# Draw one unit: bit 0 to 7 wires it to that line, -1 ties every node to VSS
+proc draw_unit {name bit} {
+    load $name
+    select top cell
+    erase *
+
+    # Bias resistor, folded in six fingers with both heads at the bottom
+    # l is a finger: 6 x 6.92 less five bends extracts as 38.01 um
+    box 0.4um 0.4um 0.4um 0.4um
+    magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 ${name}_bias \
+        w 0.35 l 6.92 nx 6 snake 1 guard 0
+
+    # Gate device, one gate contact at the bottom so that its source and drain join at the top
+    box 5.91um 3.26um 5.91um 3.26um
+    magic::gencell sky130::sky130_fd_pr__nfet_01v8 ${name}_gate \
+        w 4 l 2 nf 1 guard 0 topc 0 botc 1
+
+    # Resistor heads to metal1
+    foreach x {0.575 4.725} {
+        rect viali [expr {$x - 0.085}] 0.6 [expr {$x + 0.085}] 2.36
+        rect metal1 [expr {$x - 0.175}] 0.45 [expr {$x + 0.175}] 2.51
+    }
+
+    # Source and drain strap across the line tracks
+    rect metal1 5.85 3.8 6.28 8.6
+    rect metal1 8.2 3.8 8.63 8.6
+    rect metal1 5.85 8.3 8.63 8.6
+
+    # Gate node on metal1: gate contact, resistor head, via stack
+    rect metal1 4.45 1.0 7.75 1.4
+    rect metal1 7.25 1.0 7.75 3.54
+    via via1 7.5 2.08 0.26 0.5 metal1 metal2
+    rect metal2 7.25 1.9 7.75 2.75
+    via via2 7.5 2.54 0.28 0.5 metal2 metal3
+
+    # Substrate tap and VSS stack
+    rect psd 5.4 0.05 5.9 0.45
+    rect psc 5.565 0.165 5.735 0.335
+    rect li 5.45 0.05 5.85 0.45
+    rect viali 5.565 0.165 5.735 0.335
+    rect metal1 5.4 0.0 5.9 0.5
+    rect via1 5.52 0.12 5.78 0.38
+    rect metal2 5.4 0.0 6.35 0.5
+    rect via2 5.95 0.11 6.23 0.39
+
+    # VSS strip on metal3
+    rect metal3 0 0 $::pitch 0.5
+
+    # Shunt MIM 5 x 5 um: plate on the VSS strip, top plate is the gate node
+    rect metal3 0.36 0 5.64 6.04
+    rect mimcap 0.5 0.9 5.5 5.9
+    rect mimcc 0.58 0.98 5.42 5.82
+    rect metal4 0.5 0.9 5.5 5.9
+
+    # Series MIM 1 x 1 um on the gate node's own metal3, its top plate up to the tank rail
+    # A dummy keeps both plates and the stub but no capm, so every unit's neighbours look alike.
+    rect metal3 6.86 4.06 8.14 5.34
+    rect metal3 7.25 2.2 7.75 4.06
+    if {$bit >= 0} {
+        rect mimcap 7.0 4.2 8.0 5.2
+        rect mimcc 7.08 4.28 7.92 5.12
+    }
+    rect metal4 7.0 4.2 8.0 5.2
+    rect metal4 7.25 5.2 7.75 [lindex $::rail_y 1]
+
+    # Shunt top plate to the series bottom plate
+    rect metal4 5.4 2.8 7.75 3.32
+    rect via3 7.34 2.9 7.66 3.22
+
+    if {$bit >= 0} {
+        # VDD head and line tap
+        rect metal1 0.4 2.4 0.75 3.45
+        via via1 0.575 $::vdd_y 0.26 0.4 metal1 metal2
+        via via1 6.065 [track_y $bit] 0.26 0.4 metal1 metal2
+    } else {
+        # Dummy: every device node to the tap
+        rect metal1 5.5 0.5 5.8 1.0
+        rect metal1 0.4 1.0 4.9 1.4
+        rect metal1 5.85 3.31 6.4 3.9
+    }
+    save $name
+}
+
+# Ordered-dither rank of a grid position, used to spread each bit evenly
+proc dither {row column size} {
+    if {$size == 1} {
+        return 0
+    }
+    set half [expr {$size / 2}]
+    set quadrant [lindex {{0 2} {3 1}} [expr {$row / $half}] [expr {$column / $half}]]
+    expr {4 * [dither [expr {$row % $half}] [expr {$column % $half}] $half] + $quadrant}
+}
+
+# Bit of every position in a side's grid, symmetric about the centre
+# Positions pair with their point reflection. The centre pair holds bit 0 and a dummy,
+# and the other 127 pairs go to bits 7 down to 1 in dither order.
+proc centroid_map {size} {
+    set last [expr {$size - 1}]
+    set centre [expr {$size / 2 - 1}]
+    set pairs {}
+    for {set row 0} {$row < $size / 2} {incr row} {
+        for {set column 0} {$column < $size} {incr column} {
+            if {$row == $centre && $column == $centre} {
+                continue
+            }
+            set rank [expr {min([dither $row $column $size], \
+                [dither [expr {$last - $row}] [expr {$last - $column}] $size])}]
+            lappend pairs [list $rank $row $column]
+        }
+    }
+    set pairs [lsort -integer -index 0 $pairs]
+
+    set map [dict create]
+    set index 0
+    for {set bit 7} {$bit >= 1} {incr bit -1} {
+        for {set count 0} {$count < (1 << ($bit - 1))} {incr count} {
+            lassign [lindex $pairs $index] rank row column
+            dict set map $row,$column $bit
+            dict set map [expr {$last - $row}],[expr {$last - $column}] $bit
+            incr index
+        }
+    }
+    dict set map $centre,$centre 0
+    dict set map [expr {$last - $centre}],[expr {$last - $centre}] -1
+    return $map
+}
+
+proc place {cell column row} {
+    box [expr {$column * $::pitch}]um [expr {$row * $::pitch}]um \
+        [expr {$column * $::pitch}]um [expr {$row * $::pitch}]um
+    getcell $cell child 0 0
+}
+
+proc port_label {text layer x1 y1 x2 y2} {
+    box ${x1}um ${y1}um ${x2}um ${y2}um
+    label $text c $layer
+}
+
+if {[info exists unit_only]} {
+    return
+}
+
+# Unit cells
+for {set bit 0} {$bit < 8} {incr bit} {
+    draw_unit fine_unit_b$bit $bit
+}
+draw_unit fine_dummy -1
+
+load fine_bank
+select top cell
+erase *
+
+# Array: dummy ring outside, P row and N row for each grid row
+set map [centroid_map $pair_rows]
+set last_column [expr {$columns + 1}]
+set last_row [expr {2 * $pair_rows + 1}]
+for {set row 0} {$row <= $last_row} {incr row} {
+    for {set column 0} {$column <= $last_column} {incr column} {
+        set bit -1
+        if {$row > 0 && $row < $last_row && $column > 0 && $column < $last_column} {
+            set bit [dict get $map [expr {($row - 1) / 2}],[expr {$column - 1}]]
+        }
+        if {$bit < 0} {
+            place fine_dummy $column $row
+        } else {
+            place fine_unit_b$bit $column $row
+        }
+    }
+}
+
+# Spines on the left: VSS, VDD, LINE[0] to LINE[7] on metal3, OUTP on metal4
+set width [expr {($last_column + 1) * $pitch}]
+set height [expr {($last_row + 1) * $pitch}]
+set vss_x {-1.9 -0.9}    ;# 1.34 um from the dummy column's shunt MIM (capm.11)
+set vdd_x {-3.0 -2.4}
+proc line_x {bit} {
+    list [expr {-4.0 - $bit}] [expr {-3.4 - $bit}]
+}
+set outp_x {-13.5 -12.0}
+set outn_x [list [expr {$width + 1.5}] [expr {$width + 3.0}]]
+rect metal3 [lindex $vss_x 0] 0 [lindex $vss_x 1] $height
+rect metal3 [lindex $vdd_x 0] 0 [lindex $vdd_x 1] $height
+for {set bit 0} {$bit < 8} {incr bit} {
+    rect metal3 [lindex [line_x $bit] 0] 0 [lindex [line_x $bit] 1] $height
+}
+rect metal4 [lindex $outp_x 0] 0 [lindex $outp_x 1] $height
+rect metal4 [lindex $outn_x 0] 0 [lindex $outn_x 1] $height
+
+# VSS strips to their spine
+for {set row 0} {$row <= $last_row} {incr row} {
+    set y [expr {$row * $pitch}]
+    rect metal3 [lindex $vss_x 0] $y 0 [expr {$y + 0.5}]
+}
+
+# Rails of every row, tracks of each active row
+# The dummy rows carry rails too: the first P row then sees an OUTN rail below like every other,
+# and no dummy's top plate floats.
+for {set row 0} {$row <= $last_row} {incr row} {
+    set y [expr {$row * $pitch}]
+    set rail_bottom [expr {$y + [lindex $rail_y 0]}]
+    set rail_top [expr {$y + [lindex $rail_y 1]}]
+    if {$row % 2 == 1} {
+        rect metal4 [lindex $outp_x 0] $rail_bottom $width $rail_top
+    } else {
+        rect metal4 0 $rail_bottom [lindex $outn_x 1] $rail_top
+    }
+    if {$row == 0 || $row == $last_row} {
+        continue
+    }
+
+    set track [expr {$y + $vdd_y}]
+    rect metal2 [lindex $vdd_x 0] [expr {$track - 0.15}] $width [expr {$track + 0.15}]
+    via via2 [expr {([lindex $vdd_x 0] + [lindex $vdd_x 1]) / 2.0}] $track 0.28 0.5 metal2 metal3
+    for {set bit 0} {$bit < 8} {incr bit} {
+        set track [expr {$y + [track_y $bit]}]
+        set spine [line_x $bit]
+        rect metal2 [lindex $spine 0] [expr {$track - 0.15}] $width [expr {$track + 0.15}]
+        via via2 [expr {([lindex $spine 0] + [lindex $spine 1]) / 2.0}] $track 0.28 0.5 metal2 metal3
+    }
+}
+
+# Ports
+set label_y [expr {$height / 2.0}]
+port_label VSS metal3 [lindex $vss_x 0] $label_y [lindex $vss_x 1] [expr {$label_y + 1}]
+port_label VDD metal3 [lindex $vdd_x 0] $label_y [lindex $vdd_x 1] [expr {$label_y + 1}]
+for {set bit 0} {$bit < 8} {incr bit} {
+    port_label LINE\[$bit\] metal3 [lindex [line_x $bit] 0] $label_y [lindex [line_x $bit] 1] [expr {$label_y + 1}]
+}
+port_label OUTP metal4 [lindex $outp_x 0] $label_y [lindex $outp_x 1] [expr {$label_y + 1}]
+port_label OUTN metal4 [lindex $outn_x 0] $label_y [lindex $outn_x 1] [expr {$label_y + 1}]
+
+save fine_bank
+gds write fine_bank.gds
+quit -noprompt
