@@ -5,7 +5,7 @@ SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/netlist/%.spice,$(SCHEMATICS))
 RTL := rtl/mask_gen.sv rtl/counter.sv rtl/estimator.sv rtl/dco_logic.sv
 
-.PHONY: all deps netlist cosim layout run test signoff clean
+.PHONY: all deps netlist cosim layout layout-picture run test signoff clean
 
 all: netlist cosim layout
 
@@ -42,6 +42,10 @@ build/layout/fine_bank.gds: layout/fine_bank.tcl
 	@mkdir -p $(@D)
 	cd $(@D) && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $(CURDIR)/layout/fine_bank.tcl < /dev/null > fine_bank.log 2>&1
 	@test -s $@
+
+# Picture of the drawn array for the datasheet, with KLayout's Python module
+layout-picture: build/layout/fine_bank.gds
+	$(PYTHON_EXE) tools/layout_png.py $< doc/fine_bank_layout.png
 
 # Run the whole circuit through one estimation at typical
 run: deps all

@@ -163,6 +163,63 @@ from an extracted layout, and the model's figures are not available yet.
      - slow
      - 10 ns max
 
+Fine bank layout
+----------------
+
+The fine bank is the one block drawn so far. It is built from
+``layout/fine_bank.tcl`` by ``make layout`` and signed off on its own with
+``signoff run signoff/fine_bank.toml``, which checks DRC with the kit's
+KLayout deck and Magic's full rules, LVS against the schematic, and every fine
+step on the extracted array. The whole-circuit figures under Results still
+come from the schematic.
+
+Every unit is the same 9 x 9 um cell. The 5 x 5 um shunt MIM and the 1 x 1
+um series MIM sit on metal3 and metal4 above the 4 x 2 um gate device and the
+40 kohm resistor, which is folded in six fingers by the kit's generator. Each
+side's 255 units and one dummy fill a 16 x 16 grid, and the P and N rows
+alternate. Every bit's units are placed in pairs that are point-symmetric
+about the centre of the array, except bit 0, whose single unit sits next to
+the centre with a dummy opposite. A ring of dummy units surrounds the array.
+The devices of a dummy are tied to VSS, while its top plate and stub stay on
+the row's tank rail without a MIM, so every active unit has the same
+neighbours.
+
+The lines and VDD run on metal2 along each row to metal3 spines on the left
+edge, and the tank rails run on metal4 to an OUTP spine on the left and an
+OUTN spine on the right. Every port is labelled on its spine.
+
+============  =======  ==================================
+Port          Layer    Place
+============  =======  ==================================
+LINE[7:0]     metal3   Left edge, LINE[7] outermost
+VDD, VSS      metal3   Left edge, next to the array
+OUTP          metal4   Left edge, outside the line spines
+OUTN          metal4   Right edge
+============  =======  ==================================
+
+The figures below come from ``signoff run signoff/fine_bank.toml -j 2``
+on the extracted array (capacitance only) at every corner. The extracted step
+is about 10 % above the schematic's 26 kHz at typical, because the tank rail
+and the series MIM's stub couple onto each gate node.
+
+==============================  ====================  ======================
+Figure                          Value                 Limit
+==============================  ====================  ======================
+Fine steps at tt                28.1 to 29.0 kHz      10 to 60 kHz
+Fine steps at slow              37.2 to 38.3 kHz      10 to 60 kHz
+Fine steps at cold              37.4 to 38.5 kHz      10 to 60 kHz
+Fine steps at fast              20.7 to 21.4 kHz      10 to 60 kHz
+Fine range at tt                7.34 MHz
+Area                            54,634 um2 (178.5 x 306.1 um)
+Tank wiring to VSS, VDD, lines  339 fF on OUTP, 306 fF on OUTN
+==============================  ====================  ======================
+
+Note that the drawn array loads each tank node with about 320 fF of wiring,
+against the 15 fF that the estimated wire load gives it, so the band rows must
+be run again once the dco configuration uses the extracted array.
+
+.. image:: fine_bank_layout.png
+
 Plots
 -----
 

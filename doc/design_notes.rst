@@ -149,3 +149,36 @@ Simulation cost
    of it in the 510 fine-bank transistors. KLU gave no gain, because device
    evaluation, not the matrix, takes the time. Frequency transients use steps
    of at most 5 ps and the counting benches 10 ps.
+
+Stale unit cell in a rebuild
+   A second run of the layout script in the same folder wrote an empty GDS
+   with an I/O error. Magic reloaded the unit cells saved by the first run,
+   whose generated resistor and nfet cells carry new random names in every
+   run, so their children could not be found. The ``layout`` target now
+   empties ``build/layout`` before it runs Magic.
+
+Wide top plate next to a shield
+   The first unit cell had a VSS metal4 strip along its lower edge, 0.34 um
+   from the shunt MIM's top plate. Magic flagged met4.5b, because metal4 over
+   3 um wide needs 0.4 um to other metal4. The strip was later removed for
+   the tank load it added, as described below.
+
+Tank rail coupling onto the gate nodes
+   The extracted unit couples its gate node to its own tank by 0.64 fF, most
+   of it between the tank rail and the series stub and the edges of the 5 x 5
+   um top plate, and to the other side's rail in the row below by 0.26 fF.
+   Both add to the series MIM's 2.6 fF, so the mean step at typical is 28.8
+   kHz on the extracted array against 26.0 kHz on the schematic. The rail sits
+   1.75 um from both top plates, and no VSS shield was kept between rows,
+   because a shield 0.3 um from each rail added about 0.3 fF of tank load a
+   unit.
+
+Short steps at the carries into bit 5
+   In the first extracted array the steps at tt ran from 22.6 to 30.5 kHz,
+   with the five smallest at the carries into bit 5 and 6 (31, 63, 95, 159,
+   223). The dummies' top plates were tied to VSS, so the first active column
+   lacked the 0.07 fF that a neighbour's tank stub gives every other gate, and
+   that column holds 4 of bit 5's 32 units a side. A dummy now keeps its
+   plates and its stub on the row's rail but has no capm, and the dummy rows
+   carry rails too. Every gate then sees the same couplings, and the steps at
+   tt run from 28.1 to 29.0 kHz.

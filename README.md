@@ -116,6 +116,7 @@ what CI does (`bash .ci/run`).
 | Folder | Contents |
 |---|---|
 | `xschem/` | Leaf schematics: dco_core, msb_bank, lsb_bank, fine_bank, fine_driver, dco_buffer, tspc_div16 |
+| `layout/` | Magic Tcl script of the drawn fine bank array (`make layout` writes `build/layout/fine_bank.gds`) |
 | `spice/` | The assembly `dco` (core plus `dco_tank`), the lumped coil and the estimated wire loads |
 | `rtl/` | Logic in SystemVerilog: mask_gen, counter, estimator, the top dco_logic and the co-simulation top |
 | `benches/` | ngspice testbenches and the logic testbench |
@@ -123,4 +124,4 @@ what CI does (`bash .ci/run`).
 | `model/` | Python model (count quantisation so far) |
 | `signoff/` | Sign-off configuration, the locked limits and the pending list |
 | `doc/` | Datasheet, design review and design notes |
-| `tools/` | Datasheet plots |
+| `tools/` | Datasheet plots and the picture of the drawn fine bank |
