@@ -1,6 +1,6 @@
 # Fine bank array
 
-# Units: every coordinate below is in um
+# Array plan, in um
 set pitch 9.0          ;# unit cell, square: the series MIM keeps 1.34 um (capm.11) from both shunt plates
 set columns 16         ;# active units a row, each row one side
 set pair_rows 16       ;# a P row and an N row each, so a side is a 16 x 16 grid
@@ -14,7 +14,7 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-# Via with square metal pads on both sides
+# Paint a via with square metal pads on both sides
 proc via {type x y size pad lower upper} {
     set half [expr {$size / 2.0}]
     set padhalf [expr {$pad / 2.0}]
@@ -27,42 +27,43 @@ proc track_y {bit} {
     expr {$::track_y0 + $bit * $::track_pitch}
 }
 
-# Draw one unit: bit 0 to 7 wires it to that line, -1 ties every node to VSS
+# Draw one unit: bit 0 to 7 wires it to that line, -1 makes it a dummy
 proc draw_unit {name bit} {
     load $name
     select top cell
     erase *
 
-    # Bias resistor, folded in six fingers with both heads at the bottom
-    # l is a finger: 6 x 6.92 less five bends extracts as 38.01 um
+    # Draw the bias resistor in six fingers, both heads at the bottom
+    # The generator's l is one finger, and six of 6.92 um less five bends extract as 38.01 um.
     box 0.4um 0.4um 0.4um 0.4um
     magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 ${name}_bias \
-        w 0.35 l 6.92 nx 6 snake 1 guard 0
+        w 0.35 l 6.92 nx 6 snake 1 guard 0 ;# 40 kohm, 5 ns with the 120 fF gate node
 
-    # Gate device, one gate contact at the bottom so that its source and drain join at the top
+    # Draw the gate device with its gate contact at the bottom only
+    # Its source and drain then join over the top.
     box 5.91um 3.26um 5.91um 3.26um
     magic::gencell sky130::sky130_fd_pr__nfet_01v8 ${name}_gate \
-        w 4 l 2 nf 1 guard 0 topc 0 botc 1
+        w 4 l 2 nf 1 guard 0 topc 0 botc 1 ;# 8 um2, 63 fF inverted against 13 fF depleted
 
-    # Resistor heads to metal1
+    # Contact the resistor heads
     foreach x {0.575 4.725} {
         rect viali [expr {$x - 0.085}] 0.6 [expr {$x + 0.085}] 2.36
         rect metal1 [expr {$x - 0.175}] 0.45 [expr {$x + 0.175}] 2.51
     }
 
-    # Source and drain strap across the line tracks
+    # Strap source and drain across the line tracks
     rect metal1 5.85 3.8 6.28 8.6
     rect metal1 8.2 3.8 8.63 8.6
     rect metal1 5.85 8.3 8.63 8.6
 
-    # Gate node on metal1: gate contact, resistor head, via stack
+    # Join gate contact, resistor head and the gate's via stack
     rect metal1 4.45 1.0 7.75 1.4
     rect metal1 7.25 1.0 7.75 3.54
     via via1 7.5 2.08 0.26 0.5 metal1 metal2
     rect metal2 7.25 1.9 7.75 2.75
     via via2 7.5 2.54 0.28 0.5 metal2 metal3
 
-    # Substrate tap and VSS stack
+    # Tap the substrate up to metal3
     rect psd 5.4 0.05 5.9 0.45
     rect psc 5.565 0.165 5.735 0.335
     rect li 5.45 0.05 5.85 0.45
@@ -72,37 +73,37 @@ proc draw_unit {name bit} {
     rect metal2 5.4 0.0 6.35 0.5
     rect via2 5.95 0.11 6.23 0.39
 
-    # VSS strip on metal3
+    # Run VSS along the row
     rect metal3 0 0 $::pitch 0.5
 
-    # Shunt MIM 5 x 5 um: plate on the VSS strip, top plate is the gate node
+    # Draw the shunt MIM, its top plate the gate node
     rect metal3 0.36 0 5.64 6.04
-    rect mimcap 0.5 0.9 5.5 5.9
+    rect mimcap 0.5 0.9 5.5 5.9 ;# 5 x 5 um, 53 fF holds both gate states far above the series MIM
     rect mimcc 0.58 0.98 5.42 5.82
     rect metal4 0.5 0.9 5.5 5.9
 
-    # Series MIM 1 x 1 um on the gate node's own metal3, its top plate up to the tank rail
+    # Draw the series MIM on the gate's metal3, its top plate up to the tank rail
     # A dummy keeps both plates and the stub but no capm, so every unit's neighbours look alike.
     rect metal3 6.86 4.06 8.14 5.34
     rect metal3 7.25 2.2 7.75 4.06
     if {$bit >= 0} {
-        rect mimcap 7.0 4.2 8.0 5.2
+        rect mimcap 7.0 4.2 8.0 5.2 ;# 1 x 1 um, the smallest, sets the step near 26 kHz
         rect mimcc 7.08 4.28 7.92 5.12
     }
     rect metal4 7.0 4.2 8.0 5.2
     rect metal4 7.25 5.2 7.75 [lindex $::rail_y 1]
 
-    # Shunt top plate to the series bottom plate
+    # Join the shunt's top plate to the series MIM's bottom plate
     rect metal4 5.4 2.8 7.75 3.32
     rect via3 7.34 2.9 7.66 3.22
 
     if {$bit >= 0} {
-        # VDD head and line tap
+        # Tie the resistor to VDD and the strap to the bit's line
         rect metal1 0.4 2.4 0.75 3.45
         via via1 0.575 $::vdd_y 0.26 0.4 metal1 metal2
         via via1 6.065 [track_y $bit] 0.26 0.4 metal1 metal2
     } else {
-        # Dummy: every device node to the tap
+        # Tie every device node of a dummy to the tap
         rect metal1 5.5 0.5 5.8 1.0
         rect metal1 0.4 1.0 4.9 1.4
         rect metal1 5.85 3.31 6.4 3.9
@@ -110,7 +111,7 @@ proc draw_unit {name bit} {
     save $name
 }
 
-# Ordered-dither rank of a grid position, used to spread each bit evenly
+# Rank a grid position in ordered-dither order, which spreads each bit evenly
 proc dither {row column size} {
     if {$size == 1} {
         return 0
@@ -120,7 +121,7 @@ proc dither {row column size} {
     expr {4 * [dither [expr {$row % $half}] [expr {$column % $half}] $half] + $quadrant}
 }
 
-# Bit of every position in a side's grid, symmetric about the centre
+# Give every position of a side's grid its bit, symmetric about the centre
 # Positions pair with their point reflection. The centre pair holds bit 0 and a dummy,
 # and the other 127 pairs go to bits 7 down to 1 in dither order.
 proc centroid_map {size} {
@@ -154,6 +155,7 @@ proc centroid_map {size} {
     return $map
 }
 
+# Place a cell by its lower left corner
 proc place {cell column row} {
     box [expr {$column * $::pitch}]um [expr {$row * $::pitch}]um \
         [expr {$column * $::pitch}]um [expr {$row * $::pitch}]um
@@ -165,11 +167,7 @@ proc port_label {text layer x1 y1 x2 y2} {
     label $text c $layer
 }
 
-if {[info exists unit_only]} {
-    return
-}
-
-# Unit cells
+# Draw the units
 for {set bit 0} {$bit < 8} {incr bit} {
     draw_unit fine_unit_b$bit $bit
 }
@@ -179,7 +177,7 @@ load fine_bank
 select top cell
 erase *
 
-# Array: dummy ring outside, P row and N row for each grid row
+# Place the array: a dummy ring outside, a P row and an N row for each grid row
 set map [centroid_map $pair_rows]
 set last_column [expr {$columns + 1}]
 set last_row [expr {2 * $pair_rows + 1}]
@@ -197,15 +195,15 @@ for {set row 0} {$row <= $last_row} {incr row} {
     }
 }
 
-# Spines on the left: VSS, VDD, LINE[0] to LINE[7] on metal3, OUTP on metal4
+# Draw the spines: VSS, VDD and LINE[0] to LINE[7] on metal3 and OUTP on metal4 on the left, OUTN on the right
 set width [expr {($last_column + 1) * $pitch}]
 set height [expr {($last_row + 1) * $pitch}]
 set vss_x {-1.9 -0.9}    ;# 1.34 um from the dummy column's shunt MIM (capm.11)
-set vdd_x {-3.0 -2.4}
+set vdd_x {-3.0 -2.4}    ;# 0.6 um wide and 0.4 um apart, room for a via2 pad
 proc line_x {bit} {
     list [expr {-4.0 - $bit}] [expr {-3.4 - $bit}]
 }
-set outp_x {-13.5 -12.0}
+set outp_x {-13.5 -12.0} ;# 1.5 um of metal4 for the current of 256 units a side
 set outn_x [list [expr {$width + 1.5}] [expr {$width + 3.0}]]
 rect metal3 [lindex $vss_x 0] 0 [lindex $vss_x 1] $height
 rect metal3 [lindex $vdd_x 0] 0 [lindex $vdd_x 1] $height
@@ -215,15 +213,15 @@ for {set bit 0} {$bit < 8} {incr bit} {
 rect metal4 [lindex $outp_x 0] 0 [lindex $outp_x 1] $height
 rect metal4 [lindex $outn_x 0] 0 [lindex $outn_x 1] $height
 
-# VSS strips to their spine
+# Join each row's VSS strip to its spine
 for {set row 0} {$row <= $last_row} {incr row} {
     set y [expr {$row * $pitch}]
     rect metal3 [lindex $vss_x 0] $y 0 [expr {$y + 0.5}]
 }
 
-# Rails of every row, tracks of each active row
-# The dummy rows carry rails too: the first P row then sees an OUTN rail below like every other,
-# and no dummy's top plate floats.
+# Draw the rails of every row and the tracks of each active row
+# The dummy rows carry rails too, so that the first P row sees an OUTN rail below it like every
+# other P row, and no dummy's top plate floats.
 for {set row 0} {$row <= $last_row} {incr row} {
     set y [expr {$row * $pitch}]
     set rail_bottom [expr {$y + [lindex $rail_y 0]}]
@@ -248,7 +246,7 @@ for {set row 0} {$row <= $last_row} {incr row} {
     }
 }
 
-# Ports
+# Label the ports
 set label_y [expr {$height / 2.0}]
 port_label VSS metal3 [lindex $vss_x 0] $label_y [lindex $vss_x 1] [expr {$label_y + 1}]
 port_label VDD metal3 [lindex $vdd_x 0] $label_y [lindex $vdd_x 1] [expr {$label_y + 1}]
