@@ -197,8 +197,10 @@ OUTP          metal4   Left edge, outside the line spines
 OUTN          metal4   Right edge
 ============  =======  ==================================
 
-The figures below come from ``signoff run signoff/fine_bank.toml -j 2``
-on the extracted array (capacitance only) at every corner. The extracted step
+The figures below come from ``signoff run signoff/fine_bank.toml -j 2`` of
+commit 83d5f5a, on the extracted array (capacitance only) at every corner.
+The run passed, and took 3.2 minutes of wall time, of which the extraction
+for LVS and for simulation took about 16 s each. The extracted step
 is about 10 % above the schematic's 26 kHz at typical, because the tank rail
 and the series MIM's stub couple onto each gate node.
 
