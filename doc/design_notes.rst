@@ -171,7 +171,8 @@ Tank rail coupling onto the gate nodes
    kHz on the extracted array against 26.0 kHz on the schematic. The rail sits
    1.75 um from both top plates, and no VSS shield was kept between rows,
    because a shield 0.3 um from each rail added about 0.3 fF of tank load a
-   unit.
+   unit. A rail moved 0.3 um towards the next row cut the net coupling by
+   only 17 % and added 30 fF of tank load a side, so the rail stays midway.
 
 Short steps at the carries into bit 5
    In the first extracted array the steps at tt ran from 22.6 to 30.5 kHz,
