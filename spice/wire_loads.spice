@@ -20,18 +20,19 @@ cout_p OUTP VSS 5f
 cout_n OUTN VSS 5f
 .ends
 
-* tank rails and lines across the fine array, 0.5 fF of line per unit
+* tank rails from the fine array's spines to the core, and lines from the driver
+* The array's own rails and lines come with its extracted layout.
 .subckt wire_fine OUTP OUTN LINE7 LINE6 LINE5 LINE4 LINE3 LINE2 LINE1 LINE0 VSS
-cout_p OUTP VSS 15f
-cout_n OUTN VSS 15f
-cline7 LINE7 VSS 128f
-cline6 LINE6 VSS 64f
-cline5 LINE5 VSS 32f
-cline4 LINE4 VSS 16f
-cline3 LINE3 VSS 8f
-cline2 LINE2 VSS 4f
-cline1 LINE1 VSS 2f
-cline0 LINE0 VSS 1f
+cout_p OUTP VSS 8f
+cout_n OUTN VSS 8f
+cline7 LINE7 VSS 5f
+cline6 LINE6 VSS 5f
+cline5 LINE5 VSS 5f
+cline4 LINE4 VSS 5f
+cline3 LINE3 VSS 5f
+cline2 LINE2 VSS 5f
+cline1 LINE1 VSS 5f
+cline0 LINE0 VSS 5f
 .ends
 
 * buffer taps, clock and divided clock
