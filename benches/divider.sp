@@ -64,5 +64,9 @@ print buffer_mw divider_mw
 let clk_high = v(clk) gt mid
 meas tran clk_duty avg clk_high from=20n to=60n
 print clk_duty
+
+* Take CLK's highest level, which with no swing is its rest level
+meas tran clk_peak_v max v(clk) from=20n to=60n
+print clk_peak_v
 .endc
 .end

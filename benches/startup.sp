@@ -19,7 +19,21 @@ itest 0 outp dc 0 ac 1
 vunit unit 0 dc 0 trrandom(2 10p 0 1 0)
 bnoise outn outp i={noise_sigma}*v(unit)
 
+* Leakage alone sets the divider's dynamic nodes at DC, so Newton fails on the
+* enabled circuit and ngspice's transient fallback lands on the disabled core.
+* A noiseless 10 Gohm from every node to ground defines those nodes, so Newton
+* converges on the enabled core, with gmin stepping at most.
+.option rshunt=1e10
+
 .control
+* print the enabled core's operating point
+op
+let op_outp_v = v(outp)
+let op_outn_v = v(outn)
+let op_tail_v = v(xdco.xcore.tail)
+let op_tail_gate_v = v(xdco.xcore.tail_gate)
+print op_outp_v op_outn_v op_tail_v op_tail_gate_v
+
 * size the noise from the tank's equivalent input noise at resonance
 noise v(outp,outn) itest dec 400 1.5e9 3.5e9
 setplot noise1

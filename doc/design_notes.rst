@@ -89,8 +89,9 @@ DIV16 running free without a tank swing
    nfet 2.5 um), so CLK rests at 0.22 V at typical and the divider holds. The
    first skew tried (1.5 and 3 um) stopped the divider at cold, 2.9 GHz and
    0.3 V of swing. The own row divider_rest now counts DIV16 edges with no
-   swing. The rest level sits about 80 mV below the second inverter's trip
-   point at typical, and its spread over mismatch has not been simulated.
+   swing. The rest level sits 50 mV above the second inverter's trip point
+   at typical and 24 mV at cold, and its spread over mismatch is given below
+   under the divider at rest.
 
 Co-simulation hang on a wide output
    A 48-bit output port of the co-simulation top hung ngspice when the count
@@ -129,10 +130,107 @@ Mask edges read 1 ns late
    model now has a 1 ps delay.
 
 Start-up operating point
-   With EN low the tail is off and the tank nodes have no DC path but leakage,
-   so the start-up bench's operating point converges only through ngspice's
-   transient fallback, as signoff notes. The tank then sits near ground, as it
-   would on silicon, and the 10 ns before EN let every node settle.
+   The noise analysis of the start-up bench runs with EN high, and sizes the
+   seeded noise at the operating point of the enabled core. That operating
+   point failed Newton, gmin stepping and source stepping at tt, cold and fast,
+   and ngspice's transient fallback then ended at the disabled core. At tt the
+   tail carried 14 fA, its gate sat at VDD and both tank nodes at 0.23 V. The
+   enabled core has the tank nodes at 0.70 V and 1.57 mA in the tail, so the
+   seeded noise was about three times too small. The cross-coupled pair was not
+   the cause. The coil ties the tank nodes together at DC, and the deck without
+   the divider converged at the first Newton iteration. With CLK at rest, only
+   leakage sets the TSPC stages' dynamic nodes, which settle near mid-rail
+   where the Jacobian is close to singular. A ``.nodeset`` of the symmetric
+   point, or of the divider's storage nodes, did not help. The bench now sets
+   ``rshunt`` to 10 Gohm, a noiseless conductance from every node to ground
+   that defines those nodes and is below 1e-7 of the tank loss. The operating
+   point then converges at every corner, by Newton or, at fast, by gmin
+   stepping, and the bench prints it before the noise analysis.
+
+   The figures below come from ``signoff sim signoff/dco.toml startup`` at each
+   corner on the schematic. The tank nodes and the tail are the operating
+   point that the bench prints. The last column is the input noise density
+   that the old bench reached through the fallback, from the same deck with
+   ``rshunt`` taken out and the device currents printed after the noise
+   analysis. At slow the old deck converged without the fallback.
+
+   ======  ==============  =========  ==============  ===========  ============  ==================
+   Corner  Tank nodes (V)  Tail (V)   Noise (A/rtHz)  t80 (ns)     DIV16 (ns)    Old noise (A/rtHz)
+   ======  ==============  =========  ==============  ===========  ============  ==================
+   tt      0.704           1.308      3.10e-11        50.83        52.43         9.96e-12
+   slow    0.731           1.351      3.25e-11        56.68        57.95         3.25e-11
+   cold    0.763           1.488      2.85e-11        53.18        55.69         1.00e-11
+   fast    0.662           1.226      3.06e-11        49.30        54.38         8.48e-12
+   ======  ==============  =========  ==============  ===========  ============  ==================
+
+   At tt the old bench gave 50.86 ns to 80 % amplitude and 55.59 ns for DIV16.
+   Three times the noise moved the tank's start by 0.03 ns, so the start-up
+   figure is set by the disturbance at the EN edge far more than by the seeded
+   noise. The gm bench meets the same divider, and in 3 of its 30 samples at
+   slow its operating point needs gmin stepping, never the fallback.
+
+Negative conductance at one band end
+   The row negative_gm is stated for the worse band end, but the gm bench
+   measured the all-zero code alone. The bench now drives every bank bit from
+   one source and sweeps the same mismatch sample twice, with the code all low
+   and all high. The sweep runs from 1.5 to 4.5 GHz, because the all-ones
+   small-signal resonance lies between 2.84 GHz at slow and 3.27 GHz at fast,
+   from two samples run at each of the other corners. ``ratio`` is the lower of
+   ``ratio_low`` and ``ratio_high``, and each end's conductances and frequency
+   are printed under their own names. A failed ``meas`` keeps the old value of
+   its name, so the bench counts the zero crossings of the susceptance first
+   and stops with exit status 1 when a band end has not exactly one. A copy of
+   the deck with the sweep cut at 2.5 GHz stopped there with "the high band end
+   has 0 susceptance zero crossings".
+
+   ``signoff sim signoff/dco.toml gm --corner slow --samples 30`` gave the
+   figures below on the schematic. Sample 15 is the worst at both ends.
+
+   ========  ===========  ===============  ================  ===============
+   Code      Ratio        Core (mS)        Tank loss (mS)    Frequency (GHz)
+   ========  ===========  ===============  ================  ===============
+   all 0     2.240 (min)  -6.05 to -6.72   2.70 to 2.71      2.024 to 2.028
+   all 1     4.771 (min)  -6.05 to -6.71   1.27 to 1.28      2.840 to 2.849
+   ========  ===========  ===============  ================  ===============
+
+   The coil's loss falls with frequency, so the all-zero code remains the
+   worse end, as the plan assumed.
+
+Divider at rest over mismatch
+   The row divider_rest ran at each corner without mismatch, while the rest
+   level of CLK depends on the offset between the two buffer inverters. A row
+   with samples runs only at its own corners, so the corner runs stay in
+   divider_rest and the own row divider_rest_mismatch counts DIV16 edges with
+   1 uV of swing in 30 samples at tt and at cold, where the offset is
+   smallest. The divider bench now also prints ``clk_peak_v``, the highest CLK
+   level after 20 ns, which with no swing is the rest level.
+
+   ``signoff sim signoff/dco.toml divider`` gave the figures below on the
+   schematic. The offset is the first inverter's trip point less the second
+   one's, from a DC sweep of the two inverters alone without mismatch.
+
+   ======  ===========  ===================  ================  ================
+   Corner  Offset (mV)  Rest, nominal (V)    Rest, 30 samples  Edges, 30 samples
+   ======  ===========  ===================  ================  ================
+   tt      50           0.22                 0.10 to 0.46 V    0 in every one
+   slow    47           0.16                 not run           not run
+   cold    24           0.40                 0.11 to 0.70 V    7 in sample 21
+   fast    63           0.22                 not run           not run
+   ======  ===========  ===================  ================  ================
+
+   In a scratch run of the divider alone at tt, with CLK held by a DC source
+   through 2 kohm, DIV16 stayed still at 0.84 V and ran free at 0.86 V. At
+   cold, sample 21 ran free with CLK no higher than 0.52 V, while sample 17
+   rested at 0.70 V and held, so the divider's own mismatch decides as much as
+   the buffer's. Two stronger second-inverter nfets were tried on a scratch
+   copy. At 3 um three of the 30 cold samples counted edges, and at 3.5 um the
+   divider stopped at cold, 2.9 GHz and 0.3 V of swing. Skewing the second
+   inverter cannot open a window at cold, so the failure stands as pending. CLK
+   must rest nearer ground, or the divider must hold at a partial clock. The
+   size comments of the second inverter still gave the first skew tried (1.5
+   and 3 um) and now give the drawn 2 and 2.5 um. At cold, 2.9 GHz and 0.3 V of
+   swing, CLK reaches 1.43 V of 1.7 V, not the full rail that the first
+   inverter's comment claimed.
 
 Control loops in the AC benches
    The first sweep of the fine bank stopped after one code: each AC analysis

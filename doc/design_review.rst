@@ -84,8 +84,8 @@ Second review of the plan
    * - C1
      - Shared gate nodes wired differently per bit make the 127 to 128 step miss its limits after layout
      - high
-     - Every fine unit has its own gate node and 40 kohm bias resistor, and only lines and rails run between units       c
-     - Rows fine_step_min and fine_step_max on the extracted array ome with the layout, listed as pending
+     - Every fine unit has its own gate node and 40 kohm bias resistor, and only lines and rails run between units
+     - Rows fine_step_min and fine_step_max on the extracted array come with the layout, listed as pending
    * - C2
      - A START held high restarts the FSM every cycle, and a stale GAIN_LOCK survives a new START
      - medium
@@ -164,3 +164,31 @@ Changes to the architecture
      - medium
      - Redrawn in xschem
      - Build from source in CI
+
+Review of the first cut
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The start-up bench's .noise took its operating point from ngspice's transient fallback at tt, cold and fast, which is the disabled core, so the seeded noise was about three times too small
+     - medium
+     - A noiseless 10 Gohm rshunt defines the divider's leakage-held nodes, so Newton converges on the enabled core, and the bench prints that operating point
+     - Rows startup and buffer_startup at every corner, and signoff's note on an operating point from the fallback
+   * - D2
+     - Row negative_gm is stated for the worse band end, but the gm bench measured the all-zero code alone
+     - medium
+     - Both codes are swept on the same sample and ratio is the lower, and a band end without exactly one resonance in the sweep stops the run
+     - Row negative_gm, 30 samples at slow (2.24 at the all-zero code, 4.77 at the all-ones code)
+   * - D3
+     - The divider at rest was judged without mismatch, and at cold one of 30 samples counts 7 DIV16 edges with no tank swing
+     - high
+     - None yet. A stronger second-inverter nfet (3 and 3.5 um) either kept the failure or stopped the divider at cold, 2.9 GHz and 0.3 V of swing
+     - Own row divider_rest_mismatch, 30 samples at tt and cold, listed as pending, and the fault buffer_unskewed against row divider_rest

@@ -31,19 +31,19 @@ C {lab_pin.sym} 680 200 0 0 {name=l10 lab=gp}
 C {lab_pin.sym} 720 200 0 1 {name=l11 lab=VSS}
 C {lab_pin.sym} 720 170 0 1 {name=l12 lab=FB_OUT}
 C {lab_pin.sym} 720 230 0 1 {name=l13 lab=VSS}
-T {2 um: CLK stays rail to rail at 2.9 GHz, cold, 0.3 V swing} 800 180 0 0 0.2 0.2 {}
+T {2 um: CLK still reaches 1.43 V of 1.7 V at 2.9 GHz, cold, 0.3 V swing} 800 180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 0 0 0 {name=MPP2 W=2 L=0.15 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1580 0 0 0 {name=l14 lab=FB_OUT}
 C {lab_pin.sym} 1620 0 0 1 {name=l15 lab=VDD}
 C {lab_pin.sym} 1620 -30 0 1 {name=l16 lab=VDD}
 C {lab_pin.sym} 1620 30 0 1 {name=l17 lab=CLK}
-T {1.5 um, half of n: trip well below the first inverter's rest level, so CLK rests low without a tank swing} 1700 -20 0 0 0.2 0.2 {}
+T {2 um against 2.5 um n: trip 50 mV below the first inverter's rest level at tt and 24 mV at cold, so CLK rests low without a tank swing} 1700 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 200 0 0 {name=MNP2 W=2.5 L=0.15 nf=1 mult=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1580 200 0 0 {name=l18 lab=FB_OUT}
 C {lab_pin.sym} 1620 200 0 1 {name=l19 lab=VSS}
 C {lab_pin.sym} 1620 170 0 1 {name=l20 lab=CLK}
 C {lab_pin.sym} 1620 230 0 1 {name=l21 lab=VSS}
-T {3 um: holds CLK low at rest, because a mid-rail clock lets the TSPC stages run free near 140 MHz} 1700 180 0 0 0.2 0.2 {}
+T {2.5 um: holds CLK low at rest, because a mid-rail clock lets the TSPC stages run free near 140 MHz} 1700 180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -200 800 0 0 {name=CN W=5 L=5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} -200 770 0 1 {name=l22 lab=OUTN}
 C {lab_pin.sym} -200 830 0 1 {name=l23 lab=gn}
@@ -64,19 +64,19 @@ C {lab_pin.sym} 680 900 0 0 {name=l31 lab=gn}
 C {lab_pin.sym} 720 900 0 1 {name=l32 lab=VSS}
 C {lab_pin.sym} 720 870 0 1 {name=l33 lab=yn}
 C {lab_pin.sym} 720 930 0 1 {name=l34 lab=VSS}
-T {2 um: CLK stays rail to rail at 2.9 GHz, cold, 0.3 V swing} 800 880 0 0 0.2 0.2 {}
+T {2 um: CLK still reaches 1.43 V of 1.7 V at 2.9 GHz, cold, 0.3 V swing} 800 880 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 700 0 0 {name=MPN2 W=2 L=0.15 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1580 700 0 0 {name=l35 lab=yn}
 C {lab_pin.sym} 1620 700 0 1 {name=l36 lab=VDD}
 C {lab_pin.sym} 1620 670 0 1 {name=l37 lab=VDD}
 C {lab_pin.sym} 1620 730 0 1 {name=l38 lab=dummy}
-T {1.5 um, half of n: trip well below the first inverter's rest level, so CLK rests low without a tank swing} 1700 680 0 0 0.2 0.2 {}
+T {2 um against 2.5 um n: trip 50 mV below the first inverter's rest level at tt and 24 mV at cold, so CLK rests low without a tank swing} 1700 680 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 900 0 0 {name=MNN2 W=2.5 L=0.15 nf=1 mult=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1580 900 0 0 {name=l39 lab=yn}
 C {lab_pin.sym} 1620 900 0 1 {name=l40 lab=VSS}
 C {lab_pin.sym} 1620 870 0 1 {name=l41 lab=dummy}
 C {lab_pin.sym} 1620 930 0 1 {name=l42 lab=VSS}
-T {3 um: holds CLK low at rest, because a mid-rail clock lets the TSPC stages run free near 140 MHz} 1700 880 0 0 0.2 0.2 {}
+T {2.5 um: holds CLK low at rest, because a mid-rail clock lets the TSPC stages run free near 140 MHz} 1700 880 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2500 700 0 0 {name=MD1 W=1.5 L=0.15 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2480 700 0 0 {name=l43 lab=dummy}
 C {lab_pin.sym} 2520 700 0 1 {name=l44 lab=VDD}
