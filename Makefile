@@ -43,5 +43,12 @@ test: deps all
 signoff: deps all
 	signoff run signoff/dco.toml
 
+# Run the block benches once at the supply, temperature and process crossings outside CI
+.PHONY: crossings
+CROSSINGS_JOBS ?= 3
+
+crossings: deps netlist
+	signoff run crossings/dco.toml -j $(CROSSINGS_JOBS)
+
 clean:
 	rm -rf build
