@@ -48,7 +48,7 @@ signoff: deps all
 CROSSINGS_JOBS ?= 3
 
 crossings: deps netlist
-	signoff run crossings/dco.toml -j $(CROSSINGS_JOBS)
+	signoff run crossings/dco_crossings.toml -j $(CROSSINGS_JOBS)
 
 clean:
 	rm -rf build
