@@ -149,3 +149,133 @@ Simulation cost
    of it in the 510 fine-bank transistors. KLU gave no gain, because device
    evaluation, not the matrix, takes the time. Frequency transients use steps
    of at most 5 ps and the counting benches 10 ps.
+
+Crossings of supply, temperature and process
+--------------------------------------------
+
+CI's four corners do not reach every combination that the specification's
+ranges allow (supply 1.7 to 1.9 V, temperature -10 to 85 C). Before the
+corners count as closed, each block's short benches, and the band bench of the
+assembly, are run once at the crossings below. The configuration
+``crossings/dco_crossings.toml`` sits outside ``signoff/``, so CI never runs
+it, and its rows hold each figure to the same limit as the matching row of
+``signoff/dco.toml``. You run it with ``make crossings``.
+
+================  =======  ======  ======  ============
+Corner            Process  Supply  Temp.   Res and cap
+================  =======  ======  ======  ============
+fast_hot_low_vdd  ff       1.7 V   85 C    low
+ss_rc_low_cold    ss       1.7 V   -10 C   low
+ss_rc_low_hot     ss       1.7 V   85 C    low
+ff_rc_high_cold   ff       1.7 V   -10 C   high
+ff_rc_high_hot    ff       1.7 V   85 C    high
+================  =======  ======  ======  ============
+
+The crossing of slow and cold (ss, 1.7 V, -10 C, res and cap high) is CI's
+cold corner, so it has no run of its own here.
+
+The figures below come from one run of ``make crossings`` (``signoff run
+crossings/dco_crossings.toml -j 3``) on commit 8c6e184, simulated on the
+schematic with estimated wire loads. The fine bank is not yet extracted. Every
+row was met at every crossing, so no block was changed. The run's lock check
+failed, because the locked limits of the fine bank were not yet copied into
+the project. That check does not bear on the figures.
+
+================  ====================  ================  =======  =================  ======
+Corner            Bench                 Figure            Value    Limit              Result
+================  ====================  ================  =======  =================  ======
+fast_hot_low_vdd  band                  f_low_ghz         2.313    at most 2.40 GHz   pass
+fast_hot_low_vdd  band                  f_high_ghz        3.061    at least 2.48 GHz  pass
+fast_hot_low_vdd  band                  plate_peak_v      1.66     at most 1.95 V     pass
+fast_hot_low_vdd  gm                    ratio             3.14     at least 2         pass
+fast_hot_low_vdd  startup               t80_ns            49.3     at most 200 ns     pass
+fast_hot_low_vdd  startup               div16_ns          49.5     at most 200 ns     pass
+fast_hot_low_vdd  loop                  phase_margin_deg  90.8     at least 45 deg    pass
+fast_hot_low_vdd  divider               div_ratio         16.0000  15.99 to 16.01     pass
+fast_hot_low_vdd  divider (swing=1e-6)  div16_edges       0        at most 0          pass
+fast_hot_low_vdd  tuning                lsb_over_fine     0.68     at most 1          pass
+fast_hot_low_vdd  tuning                msb_over_lsb      0.59     at most 1          pass
+fast_hot_low_vdd  fine                  step_min_khz      17.7     at least 10 kHz    pass
+fast_hot_low_vdd  fine                  step_max_khz      17.7     at most 60 kHz     pass
+fast_hot_low_vdd  settle                tau_ns            1.69     at most 10 ns      pass
+ss_rc_low_cold    band                  f_low_ghz         2.387    at most 2.40 GHz   pass
+ss_rc_low_cold    band                  f_high_ghz        3.178    at least 2.48 GHz  pass
+ss_rc_low_cold    band                  plate_peak_v      1.70     at most 1.95 V     pass
+ss_rc_low_cold    gm                    ratio             3.96     at least 2         pass
+ss_rc_low_cold    startup               t80_ns            50.9     at most 200 ns     pass
+ss_rc_low_cold    startup               div16_ns          55.5     at most 200 ns     pass
+ss_rc_low_cold    loop                  phase_margin_deg  61.7     at least 45 deg    pass
+ss_rc_low_cold    divider               div_ratio         16.0000  15.99 to 16.01     pass
+ss_rc_low_cold    divider (swing=1e-6)  div16_edges       0        at most 0          pass
+ss_rc_low_cold    tuning                lsb_over_fine     0.67     at most 1          pass
+ss_rc_low_cold    tuning                msb_over_lsb      0.59     at most 1          pass
+ss_rc_low_cold    fine                  step_min_khz      17.8     at least 10 kHz    pass
+ss_rc_low_cold    fine                  step_max_khz      17.8     at most 60 kHz     pass
+ss_rc_low_cold    settle                tau_ns            1.60     at most 10 ns      pass
+ss_rc_low_hot     band                  f_low_ghz         2.353    at most 2.40 GHz   pass
+ss_rc_low_hot     band                  f_high_ghz        3.120    at least 2.48 GHz  pass
+ss_rc_low_hot     band                  plate_peak_v      1.70     at most 1.95 V     pass
+ss_rc_low_hot     gm                    ratio             3.21     at least 2         pass
+ss_rc_low_hot     startup               t80_ns            54.9     at most 200 ns     pass
+ss_rc_low_hot     startup               div16_ns          53.9     at most 200 ns     pass
+ss_rc_low_hot     loop                  phase_margin_deg  73.1     at least 45 deg    pass
+ss_rc_low_hot     divider               div_ratio         16.0000  15.99 to 16.01     pass
+ss_rc_low_hot     divider (swing=1e-6)  div16_edges       0        at most 0          pass
+ss_rc_low_hot     tuning                lsb_over_fine     0.67     at most 1          pass
+ss_rc_low_hot     tuning                msb_over_lsb      0.59     at most 1          pass
+ss_rc_low_hot     fine                  step_min_khz      17.7     at least 10 kHz    pass
+ss_rc_low_hot     fine                  step_max_khz      17.7     at most 60 kHz     pass
+ss_rc_low_hot     settle                tau_ns            1.78     at most 10 ns      pass
+ff_rc_high_cold   band                  f_low_ghz         2.034    at most 2.40 GHz   pass
+ff_rc_high_cold   band                  f_high_ghz        2.773    at least 2.48 GHz  pass
+ff_rc_high_cold   band                  plate_peak_v      1.61     at most 1.95 V     pass
+ff_rc_high_cold   gm                    ratio             2.97     at least 2         pass
+ff_rc_high_cold   startup               t80_ns            50.6     at most 200 ns     pass
+ff_rc_high_cold   startup               div16_ns          52.2     at most 200 ns     pass
+ff_rc_high_cold   loop                  phase_margin_deg  91.4     at least 45 deg    pass
+ff_rc_high_cold   divider               div_ratio         16.0000  15.99 to 16.01     pass
+ff_rc_high_cold   divider (swing=1e-6)  div16_edges       0        at most 0          pass
+ff_rc_high_cold   tuning                lsb_over_fine     0.52     at most 1          pass
+ff_rc_high_cold   tuning                msb_over_lsb      0.47     at most 1          pass
+ff_rc_high_cold   fine                  step_min_khz      36.2     at least 10 kHz    pass
+ff_rc_high_cold   fine                  step_max_khz      36.2     at most 60 kHz     pass
+ff_rc_high_cold   settle                tau_ns            1.07     at most 10 ns      pass
+ff_rc_high_hot    band                  f_low_ghz         2.010    at most 2.40 GHz   pass
+ff_rc_high_hot    band                  f_high_ghz        2.733    at least 2.48 GHz  pass
+ff_rc_high_hot    band                  plate_peak_v      1.60     at most 1.95 V     pass
+ff_rc_high_hot    gm                    ratio             2.33     at least 2         pass
+ff_rc_high_hot    startup               t80_ns            51.0     at most 200 ns     pass
+ff_rc_high_hot    startup               div16_ns          47.0     at most 200 ns     pass
+ff_rc_high_hot    loop                  phase_margin_deg  92.9     at least 45 deg    pass
+ff_rc_high_hot    divider               div_ratio         16.0000  15.99 to 16.01     pass
+ff_rc_high_hot    divider (swing=1e-6)  div16_edges       0        at most 0          pass
+ff_rc_high_hot    tuning                lsb_over_fine     0.52     at most 1          pass
+ff_rc_high_hot    tuning                msb_over_lsb      0.47     at most 1          pass
+ff_rc_high_hot    fine                  step_min_khz      35.9     at least 10 kHz    pass
+ff_rc_high_hot    fine                  step_max_khz      35.9     at most 60 kHz     pass
+ff_rc_high_hot    settle                tau_ns            1.78     at most 10 ns      pass
+================  ====================  ================  =======  =================  ======
+
+These are the narrowest margins of the run, beside the worst figure of CI's
+four corners:
+
+- The all-zero code runs at 2.387 GHz at ss_rc_low_cold, 13 MHz under the
+  2.40 GHz limit, against 2.337 GHz at CI's fast corner. Slow devices raise it
+  by 40 MHz over fast_hot_low_vdd, and cold by 34 MHz more. This margin must be
+  checked again on the extracted fine bank.
+- The all-ones code runs at 2.733 GHz at ff_rc_high_hot, against 2.775 GHz at
+  CI's slow corner.
+- The smallest fine step is 17.7 kHz at fast_hot_low_vdd, against 18.1 kHz at
+  CI's fast corner.
+- The negative conductance is 2.33 times the tank loss at ff_rc_high_hot,
+  where the all-zero code sits at 2.02 GHz and the tank loss is 2.65 mS. The
+  row's own check at CI's slow corner gives 2.24 in its worst mismatch sample.
+
+The divider_ratio row is taken from a 2.4 GHz drive only. At ss_rc_low_cold
+the all-ones code runs at 3.18 GHz, and no row of this run divides at that
+frequency. The start-up bench shows DIV16 at the tank frequency over 16 at the
+mid code (2.73 GHz at ss_rc_low_cold).
+
+The settle bench finds the 1 % point on the grid of its probe period (0.41
+ns), so tau_ns moves in steps of 0.089 ns. This is why ss_rc_low_hot and
+ff_rc_high_hot both read 1.78 ns.
