@@ -1,4 +1,5 @@
 Band edges from an initial kick
+.option klu
 .include ../spice/dco.spice
 
 * supplies and bias

@@ -1,4 +1,5 @@
 Counter reading over one 100 ns mask
+.option klu
 .include whole_circuit.spice
 
 .save v(vdd) v(outp) v(outn) v(div16) v(mask_a) i(vdd)

@@ -1,4 +1,5 @@
 Estimation sequence over two 100 ns masks
+.option klu
 .include whole_circuit.spice
 
 .save v(vdd) v(outp) v(outn) v(div16) v(mask_a) v(gain_lock_a) v(est_error_a)

@@ -192,3 +192,18 @@ Review of the first cut
      - high
      - None yet. A stronger second-inverter nfet (3 and 3.5 um) either kept the failure or stopped the divider at cold, 2.9 GHz and 0.3 V of swing
      - Own row divider_rest_mismatch, 30 samples at tt and cold, listed as pending, and the fault buffer_unskewed against row divider_rest
+   * - D4
+     - The fine bank's schematic was written by a script and checked against it by a test, so the schematic was not the source that a designer edits
+     - low
+     - The schematic is edited in xschem as it stands, and the writer and its test are gone
+     - Build from source in CI (``make netlist``) and the LVS match of the drawn array
+   * - D5
+     - CI took 31.1 minutes, because the 17.5-minute sequence run was listed last and started 12 minutes in
+     - medium
+     - The whole-circuit benches are listed first, and the two configurations run side by side
+     - CI's wall time and each bench's CPU time, recorded in the README
+   * - D6
+     - Row C1 of this table carried stray text
+     - low
+     - Mended
+     - Reading this table
