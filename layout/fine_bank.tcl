@@ -3,11 +3,12 @@
 # Array plan, in um
 set pitch 9.0          ;# unit cell, square: the series MIM keeps 1.34 um (capm.11) from both shunt plates
 set columns 16         ;# active units a row, each row one side
-set pair_rows 16       ;# a P row and an N row each, so a side is a 16 x 16 grid
+set grid_rows 16       ;# a side is a 16 x 16 grid
 set track_y0 3.9       ;# LINE[0] track centre, just above the gate contact
-set track_pitch 0.6    ;# metal2 0.3 wide and 0.3 apart
+set track_pitch 0.5    ;# metal2 0.25 wide, so LINE[7] ends 1.35 um below the rail
+set track_width 0.25
 set vdd_y 3.2
-set rail_y {7.65 8.15} ;# tank rail, 1.75 um from this unit's shunt top plate and from the next row's
+set rail_width 0.3     ;# metal4 minimum, centred on the cell's top edge
 
 proc rect {layer x1 y1 x2 y2} {
     box ${x1}um ${y1}um ${x2}um ${y2}um
@@ -52,9 +53,9 @@ proc draw_unit {name bit} {
     }
 
     # Strap source and drain across the line tracks
-    rect metal1 5.85 3.8 6.28 8.6
-    rect metal1 8.2 3.8 8.63 8.6
-    rect metal1 5.85 8.3 8.63 8.6
+    rect metal1 5.85 3.8 6.28 8.1
+    rect metal1 8.2 3.8 8.63 8.1
+    rect metal1 5.85 7.8 8.63 8.1
 
     # Join gate contact, resistor head and the gate's via stack
     rect metal1 4.45 1.0 7.75 1.4
@@ -63,10 +64,10 @@ proc draw_unit {name bit} {
     rect metal2 7.25 1.9 7.75 2.75
     via via2 7.5 2.54 0.28 0.5 metal2 metal3
 
-    # Tap the substrate up to metal3
-    rect psd 5.4 0.05 5.9 0.45
+    # Tap the substrate up to metal3, merging with the mirrored row's tap on the cell's edge
+    rect psd 5.4 0 5.9 0.45
     rect psc 5.565 0.165 5.735 0.335
-    rect li 5.45 0.05 5.85 0.45
+    rect li 5.45 0 5.85 0.45
     rect viali 5.565 0.165 5.735 0.335
     rect metal1 5.4 0.0 5.9 0.5
     rect via1 5.52 0.12 5.78 0.38
@@ -82,16 +83,18 @@ proc draw_unit {name bit} {
     rect mimcc 0.58 0.98 5.42 5.82
     rect metal4 0.5 0.9 5.5 5.9
 
-    # Draw the series MIM on the gate's metal3, its top plate up to the tank rail
-    # A dummy keeps both plates and the stub but no capm, so every unit's neighbours look alike.
-    rect metal3 6.86 4.06 8.14 5.34
-    rect metal3 7.25 2.2 7.75 4.06
+    # Draw the series MIM against the tank rail on the cell's top edge, fed from the gate on metal3
+    # Its top plate joins the rail directly, because a metal4 stub over the line tracks loaded the tank.
+    # Its bottom plate keeps 1.2 um from the mirrored row's (capm.2b). A dummy keeps both plates but
+    # no capm, so every unit's neighbours look alike.
+    rect metal3 7.25 2.2 7.75 3.4
+    rect metal3 7.35 3.4 7.65 7.12
+    rect metal3 6.86 7.12 8.14 8.4
     if {$bit >= 0} {
-        rect mimcap 7.0 4.2 8.0 5.2 ;# 1 x 1 um, the smallest, sets the step near 26 kHz
-        rect mimcc 7.08 4.28 7.92 5.12
+        rect mimcap 7.0 7.26 8.0 8.26 ;# 1 x 1 um, the smallest, sets the step near 26 kHz
+        rect mimcc 7.08 7.34 7.92 8.18
     }
-    rect metal4 7.0 4.2 8.0 5.2
-    rect metal4 7.25 5.2 7.75 [lindex $::rail_y 1]
+    rect metal4 7.0 7.26 8.0 $::pitch
 
     # Join the shunt's top plate to the series MIM's bottom plate
     rect metal4 5.4 2.8 7.75 3.32
@@ -155,11 +158,31 @@ proc centroid_map {size} {
     return $map
 }
 
-# Place a cell by its lower left corner
+# Tell the side of an array row
+# Rows pair up about a shared rail, and the pairs alternate P and N, so the dummy rows join the two
+# outer P pairs and both sides keep their centroid on the array's centre.
+proc row_side {row} {
+    expr {($row / 2) % 2 == 0 ? "P" : "N"}
+}
+
+# Give the height of a point of a unit in its array row
+# The upper row of a pair is mirrored, so that both rows of a pair face their rail.
+proc row_y {row local} {
+    if {$row % 2 == 1} {
+        return [expr {($row + 1) * $::pitch - $local}]
+    }
+    expr {$row * $::pitch + $local}
+}
+
+# Place a cell by its lower left corner, mirrored in an upper row
 proc place {cell column row} {
     box [expr {$column * $::pitch}]um [expr {$row * $::pitch}]um \
         [expr {$column * $::pitch}]um [expr {$row * $::pitch}]um
-    getcell $cell child 0 0
+    if {$row % 2 == 1} {
+        getcell $cell v child 0 ${::pitch}um
+    } else {
+        getcell $cell child 0 0
+    }
 }
 
 proc port_label {text layer x1 y1 x2 y2} {
@@ -177,15 +200,24 @@ load fine_bank
 select top cell
 erase *
 
-# Place the array: a dummy ring outside, a P row and an N row for each grid row
-set map [centroid_map $pair_rows]
+# List each side's active rows, bottom up, as its grid rows
+set map [centroid_map $grid_rows]
 set last_column [expr {$columns + 1}]
-set last_row [expr {2 * $pair_rows + 1}]
+set last_row [expr {2 * $grid_rows + 1}]
+set grid_row [dict create]
+set count [dict create P 0 N 0]
+for {set row 1} {$row < $last_row} {incr row} {
+    set side [row_side $row]
+    dict set grid_row $row [dict get $count $side]
+    dict incr count $side
+}
+
+# Place the array inside a ring of dummies
 for {set row 0} {$row <= $last_row} {incr row} {
     for {set column 0} {$column <= $last_column} {incr column} {
         set bit -1
         if {$row > 0 && $row < $last_row && $column > 0 && $column < $last_column} {
-            set bit [dict get $map [expr {($row - 1) / 2}],[expr {$column - 1}]]
+            set bit [dict get $map [dict get $grid_row $row],[expr {$column - 1}]]
         }
         if {$bit < 0} {
             place fine_dummy $column $row
@@ -215,34 +247,33 @@ rect metal4 [lindex $outn_x 0] 0 [lindex $outn_x 1] $height
 
 # Join each row's VSS strip to its spine
 for {set row 0} {$row <= $last_row} {incr row} {
-    set y [expr {$row * $pitch}]
-    rect metal3 [lindex $vss_x 0] $y 0 [expr {$y + 0.5}]
+    set bottom [expr {min([row_y $row 0], [row_y $row 0.5])}]
+    rect metal3 [lindex $vss_x 0] $bottom 0 [expr {$bottom + 0.5}]
 }
 
-# Draw the rails of every row and the tracks of each active row
-# The dummy rows carry rails too, so that the first P row sees an OUTN rail below it like every
-# other P row, and no dummy's top plate floats.
-for {set row 0} {$row <= $last_row} {incr row} {
-    set y [expr {$row * $pitch}]
-    set rail_bottom [expr {$y + [lindex $rail_y 0]}]
-    set rail_top [expr {$y + [lindex $rail_y 1]}]
-    if {$row % 2 == 1} {
+# Draw one rail for each pair of rows, the dummy rows' pairs included
+for {set row 0} {$row < $last_row} {incr row 2} {
+    set y [expr {($row + 1) * $pitch}]
+    set rail_bottom [expr {$y - $rail_width / 2.0}]
+    set rail_top [expr {$y + $rail_width / 2.0}]
+    if {[row_side $row] eq "P"} {
         rect metal4 [lindex $outp_x 0] $rail_bottom $width $rail_top
     } else {
         rect metal4 0 $rail_bottom [lindex $outn_x 1] $rail_top
     }
-    if {$row == 0 || $row == $last_row} {
-        continue
-    }
+}
 
-    set track [expr {$y + $vdd_y}]
+# Draw the tracks of each active row
+set half [expr {$track_width / 2.0}]
+for {set row 1} {$row < $last_row} {incr row} {
+    set track [row_y $row $vdd_y]
     rect metal2 [lindex $vdd_x 0] [expr {$track - 0.15}] $width [expr {$track + 0.15}]
-    via via2 [expr {([lindex $vdd_x 0] + [lindex $vdd_x 1]) / 2.0}] $track 0.28 0.5 metal2 metal3
+    via via2 [expr {([lindex $vdd_x 0] + [lindex $vdd_x 1]) / 2.0}] $track 0.28 0.4 metal2 metal3
     for {set bit 0} {$bit < 8} {incr bit} {
-        set track [expr {$y + [track_y $bit]}]
+        set track [row_y $row [track_y $bit]]
         set spine [line_x $bit]
-        rect metal2 [lindex $spine 0] [expr {$track - 0.15}] $width [expr {$track + 0.15}]
-        via via2 [expr {([lindex $spine 0] + [lindex $spine 1]) / 2.0}] $track 0.28 0.5 metal2 metal3
+        rect metal2 [lindex $spine 0] [expr {$track - $half}] $width [expr {$track + $half}]
+        via via2 [expr {([lindex $spine 0] + [lindex $spine 1]) / 2.0}] $track 0.28 0.4 metal2 metal3
     }
 }
 
