@@ -41,7 +41,6 @@ proc draw_unit {name bit} {
         w 0.35 l 6.92 nx 6 snake 1 guard 0 ;# 40 kohm, 5 ns with the 120 fF gate node
 
     # Draw the gate device with its gate contact at the bottom only
-    # Its source and drain then join over the top.
     box 5.91um 3.26um 5.91um 3.26um
     magic::gencell sky130::sky130_fd_pr__nfet_01v8 ${name}_gate \
         w 4 l 2 nf 1 guard 0 topc 0 botc 1 ;# 8 um2, 63 fF inverted against 13 fF depleted
@@ -53,9 +52,9 @@ proc draw_unit {name bit} {
     }
 
     # Strap source and drain across the line tracks
-    rect metal1 5.85 3.8 6.28 8.1
-    rect metal1 8.2 3.8 8.63 8.1
-    rect metal1 5.85 7.8 8.63 8.1
+    # Each strap takes its own via to the line, because a metal1 join over the top sat 0.75 um from the rail.
+    rect metal1 5.85 3.8 6.28 7.75
+    rect metal1 8.2 3.8 8.63 7.75
 
     # Join gate contact, resistor head and the gate's via stack
     rect metal1 4.45 1.0 7.75 1.4
@@ -74,8 +73,14 @@ proc draw_unit {name bit} {
     rect metal2 5.4 0.0 6.35 0.5
     rect via2 5.95 0.11 6.23 0.39
 
-    # Run VSS along the row
+    # Run VSS along the row, on metal4 too
+    # The metal4 strip shields each gate's top plate from the other side's gate in the mirrored row
+    # below, which otherwise couples by 0.7 fF and makes the steps depend on the facing unit's bit.
     rect metal3 0 0 $::pitch 0.5
+    rect metal4 0 0 $::pitch 0.45
+    foreach x {1.5 4.5} {
+        rect via3 [expr {$x - 0.16}] 0.065 [expr {$x + 0.16}] 0.385
+    }
 
     # Draw the shunt MIM, its top plate the gate node
     rect metal3 0.36 0 5.64 6.04
@@ -105,11 +110,13 @@ proc draw_unit {name bit} {
         rect metal1 0.4 2.4 0.75 3.45
         via via1 0.575 $::vdd_y 0.26 0.4 metal1 metal2
         via via1 6.065 [track_y $bit] 0.26 0.4 metal1 metal2
+        via via1 8.415 [track_y $bit] 0.26 0.4 metal1 metal2
     } else {
         # Tie every device node of a dummy to the tap
         rect metal1 5.5 0.5 5.8 1.0
         rect metal1 0.4 1.0 4.9 1.4
         rect metal1 5.85 3.31 6.4 3.9
+        rect metal1 8.0 3.31 8.63 3.9
     }
     save $name
 }
@@ -159,10 +166,11 @@ proc centroid_map {size} {
 }
 
 # Tell the side of an array row
-# Rows pair up about a shared rail, and the pairs alternate P and N, so the dummy rows join the two
-# outer P pairs and both sides keep their centroid on the array's centre.
+# Rows pair up about a shared rail, and the pairs alternate N and P, so the dummy rows join the two
+# outer N pairs and both sides keep their centroid on the array's centre. OUTN takes the ninth rail,
+# because OUTP's rails also reach over the spines.
 proc row_side {row} {
-    expr {($row / 2) % 2 == 0 ? "P" : "N"}
+    expr {($row / 2) % 2 == 0 ? "N" : "P"}
 }
 
 # Give the height of a point of a unit in its array row
@@ -227,7 +235,7 @@ for {set row 0} {$row <= $last_row} {incr row} {
     }
 }
 
-# Draw the spines: VSS, VDD and LINE[0] to LINE[7] on metal3 and OUTP on metal4 on the left, OUTN on the right
+# Draw the spines: VSS, VDD and LINE[0] to LINE[7] on metal3 on the left, OUTP and OUTN on the right
 set width [expr {($last_column + 1) * $pitch}]
 set height [expr {($last_row + 1) * $pitch}]
 set vss_x {-1.9 -0.9}    ;# 1.34 um from the dummy column's shunt MIM (capm.11)
@@ -235,15 +243,13 @@ set vdd_x {-3.0 -2.4}    ;# 0.6 um wide and 0.4 um apart, room for a via2 pad
 proc line_x {bit} {
     list [expr {-4.0 - $bit}] [expr {-3.4 - $bit}]
 }
-set outp_x {-13.5 -12.0} ;# 1.5 um of metal4 for the current of 256 units a side
-set outn_x [list [expr {$width + 1.5}] [expr {$width + 3.0}]]
+set outp_x [list [expr {$width + 1.5}] [expr {$width + 2.5}]] ;# metal4, 1 um for 5 mA at 2.44 GHz
+set outn_x [list [expr {$width + 4.3}] [expr {$width + 5.9}]] ;# metal5, its minimum width
 rect metal3 [lindex $vss_x 0] 0 [lindex $vss_x 1] $height
 rect metal3 [lindex $vdd_x 0] 0 [lindex $vdd_x 1] $height
 for {set bit 0} {$bit < 8} {incr bit} {
     rect metal3 [lindex [line_x $bit] 0] 0 [lindex [line_x $bit] 1] $height
 }
-rect metal4 [lindex $outp_x 0] 0 [lindex $outp_x 1] $height
-rect metal4 [lindex $outn_x 0] 0 [lindex $outn_x 1] $height
 
 # Join each row's VSS strip to its spine
 for {set row 0} {$row <= $last_row} {incr row} {
@@ -252,15 +258,25 @@ for {set row 0} {$row <= $last_row} {incr row} {
 }
 
 # Draw one rail for each pair of rows, the dummy rows' pairs included
+# Every rail starts at the first top plate, so no rail crosses the spines of the left edge. OUTN's
+# rails step over the OUTP spine on metal5.
+set spine_y [dict create P {} N {}]
 for {set row 0} {$row < $last_row} {incr row 2} {
     set y [expr {($row + 1) * $pitch}]
-    set rail_bottom [expr {$y - $rail_width / 2.0}]
-    set rail_top [expr {$y + $rail_width / 2.0}]
-    if {[row_side $row] eq "P"} {
-        rect metal4 [lindex $outp_x 0] $rail_bottom $width $rail_top
+    set side [row_side $row]
+    if {$side eq "P"} {
+        rect metal4 7.0 [expr {$y - $rail_width / 2.0}] [lindex $outp_x 0] [expr {$y + $rail_width / 2.0}]
+        dict lappend spine_y P [expr {$y - $rail_width / 2.0}] [expr {$y + $rail_width / 2.0}]
     } else {
-        rect metal4 0 $rail_bottom [lindex $outn_x 1] $rail_top
+        rect metal4 7.0 [expr {$y - $rail_width / 2.0}] $width [expr {$y + $rail_width / 2.0}]
+        via via4 [expr {$width + 0.4}] $y 1.18 1.2 metal4 metal5
+        rect metal5 [expr {$width - 0.4}] [expr {$y - 0.8}] [lindex $outn_x 1] [expr {$y + 0.8}]
+        dict lappend spine_y N [expr {$y - 0.8}] [expr {$y + 0.8}]
     }
+}
+foreach side {P N} spine [list $outp_x $outn_x] layer {metal4 metal5} {
+    set ends [lsort -real [dict get $spine_y $side]]
+    rect $layer [lindex $spine 0] [lindex $ends 0] [lindex $spine 1] [lindex $ends end]
 }
 
 # Draw the tracks of each active row
@@ -285,7 +301,7 @@ for {set bit 0} {$bit < 8} {incr bit} {
     port_label LINE\[$bit\] metal3 [lindex [line_x $bit] 0] $label_y [lindex [line_x $bit] 1] [expr {$label_y + 1}]
 }
 port_label OUTP metal4 [lindex $outp_x 0] $label_y [lindex $outp_x 1] [expr {$label_y + 1}]
-port_label OUTN metal4 [lindex $outn_x 0] $label_y [lindex $outn_x 1] [expr {$label_y + 1}]
+port_label OUTN metal5 [lindex $outn_x 0] $label_y [lindex $outn_x 1] [expr {$label_y + 1}]
 
 save fine_bank
 gds write fine_bank.gds
