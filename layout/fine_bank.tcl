@@ -28,7 +28,7 @@ proc track_y {bit} {
     expr {$::track_y0 + $bit * $::track_pitch}
 }
 
-# Draw one unit: bit 0 to 7 wires it to that line, -1 makes it a dummy
+# Draw one unit: bit 0 to 7 wires it to that line, -1 makes it a dummy, -2 a dummy with no rail
 proc draw_unit {name bit} {
     load $name
     select top cell
@@ -99,7 +99,9 @@ proc draw_unit {name bit} {
         rect mimcap 7.0 7.26 8.0 8.26 ;# 1 x 1 um, the smallest, sets the step near 26 kHz
         rect mimcc 7.08 7.34 7.92 8.18
     }
-    rect metal4 7.0 7.26 8.0 $::pitch
+    if {$bit >= -1} {
+        rect metal4 7.0 7.26 8.0 $::pitch
+    }
 
     # Join the shunt's top plate to the series MIM's bottom plate
     rect metal4 5.4 2.8 7.75 3.32
@@ -165,18 +167,18 @@ proc centroid_map {size} {
     return $map
 }
 
-# Tell the side of an array row
-# Rows pair up about a shared rail, and the pairs alternate N and P, so the dummy rows join the two
-# outer N pairs and both sides keep their centroid on the array's centre. OUTN takes the ninth rail,
-# because OUTP's rails also reach over the spines.
+# Tell the side of an active array row
+# Active rows pair up about a shared rail, and the pairs run P N N P P N N P and so on, which keeps
+# both sides' centroids on the array's centre with eight rails a side.
 proc row_side {row} {
-    expr {($row / 2) % 2 == 0 ? "N" : "P"}
+    expr {(($row - 1) / 2) % 4 == 0 || (($row - 1) / 2) % 4 == 3 ? "P" : "N"}
 }
 
 # Give the height of a point of a unit in its array row
-# The upper row of a pair is mirrored, so that both rows of a pair face their rail.
+# The upper row of a pair is mirrored, so that both rows of a pair face their rail. The dummy rows
+# face the array with their VSS edge.
 proc row_y {row local} {
-    if {$row % 2 == 1} {
+    if {$row % 2 == 0} {
         return [expr {($row + 1) * $::pitch - $local}]
     }
     expr {$row * $::pitch + $local}
@@ -186,7 +188,7 @@ proc row_y {row local} {
 proc place {cell column row} {
     box [expr {$column * $::pitch}]um [expr {$row * $::pitch}]um \
         [expr {$column * $::pitch}]um [expr {$row * $::pitch}]um
-    if {$row % 2 == 1} {
+    if {$row % 2 == 0} {
         getcell $cell v child 0 ${::pitch}um
     } else {
         getcell $cell child 0 0
@@ -203,6 +205,7 @@ for {set bit 0} {$bit < 8} {incr bit} {
     draw_unit fine_unit_b$bit $bit
 }
 draw_unit fine_dummy -1
+draw_unit fine_dummy_edge -2
 
 load fine_bank
 select top cell
@@ -227,7 +230,9 @@ for {set row 0} {$row <= $last_row} {incr row} {
         if {$row > 0 && $row < $last_row && $column > 0 && $column < $last_column} {
             set bit [dict get $map [dict get $grid_row $row],[expr {$column - 1}]]
         }
-        if {$bit < 0} {
+        if {$row == 0 || $row == $last_row} {
+            place fine_dummy_edge $column $row
+        } elseif {$bit < 0} {
             place fine_dummy $column $row
         } else {
             place fine_unit_b$bit $column $row
@@ -243,8 +248,8 @@ set vdd_x {-3.0 -2.4}    ;# 0.6 um wide and 0.4 um apart, room for a via2 pad
 proc line_x {bit} {
     list [expr {-4.0 - $bit}] [expr {-3.4 - $bit}]
 }
-set outp_x [list [expr {$width + 1.5}] [expr {$width + 2.5}]] ;# metal4, 1 um for 5 mA at 2.44 GHz
-set outn_x [list [expr {$width + 4.3}] [expr {$width + 5.9}]] ;# metal5, its minimum width
+set outp_x [list [expr {$width + 6.5}] [expr {$width + 7.5}]] ;# metal4, 1 um for 5 mA at 2.44 GHz
+set outn_x [list [expr {$width - 0.4}] [expr {$width + 1.2}]] ;# metal5, its minimum width
 rect metal3 [lindex $vss_x 0] 0 [lindex $vss_x 1] $height
 rect metal3 [lindex $vdd_x 0] 0 [lindex $vdd_x 1] $height
 for {set bit 0} {$bit < 8} {incr bit} {
@@ -257,11 +262,11 @@ for {set row 0} {$row <= $last_row} {incr row} {
     rect metal3 [lindex $vss_x 0] $bottom 0 [expr {$bottom + 0.5}]
 }
 
-# Draw one rail for each pair of rows, the dummy rows' pairs included
+# Draw one rail for each pair of active rows
 # Every rail starts at the first top plate, so no rail crosses the spines of the left edge. OUTN's
 # rails step over the OUTP spine on metal5.
 set spine_y [dict create P {} N {}]
-for {set row 0} {$row < $last_row} {incr row 2} {
+for {set row 1} {$row < $last_row} {incr row 2} {
     set y [expr {($row + 1) * $pitch}]
     set side [row_side $row]
     if {$side eq "P"} {
@@ -270,7 +275,6 @@ for {set row 0} {$row < $last_row} {incr row 2} {
     } else {
         rect metal4 7.0 [expr {$y - $rail_width / 2.0}] $width [expr {$y + $rail_width / 2.0}]
         via via4 [expr {$width + 0.4}] $y 1.18 1.2 metal4 metal5
-        rect metal5 [expr {$width - 0.4}] [expr {$y - 0.8}] [lindex $outn_x 1] [expr {$y + 0.8}]
         dict lappend spine_y N [expr {$y - 0.8}] [expr {$y + 0.8}]
     }
 }
