@@ -173,52 +173,66 @@ KLayout deck and Magic's full rules, LVS against the schematic, and every fine
 step on the extracted array. The whole-circuit figures under Results still
 come from the schematic.
 
-Every unit is the same 9 x 9 um cell. The 5 x 5 um shunt MIM and the 1 x 1
-um series MIM sit on metal3 and metal4 above the 4 x 2 um gate device and the
-40 kohm resistor, which is folded in six fingers by the kit's generator. Each
-side's 255 units and one dummy fill a 16 x 16 grid, and the P and N rows
-alternate. Every bit's units are placed in pairs that are point-symmetric
-about the centre of the array, except bit 0, whose single unit sits next to
-the centre with a dummy opposite. A ring of dummy units surrounds the array.
-The devices of a dummy are tied to VSS, while its top plate and stub stay on
-the row's tank rail without a MIM, so every active unit has the same
-neighbours.
+Every unit is the same 9 x 9 um cell. The 5 x 5 um shunt MIM sits on metal3
+and metal4 above the 4 x 2 um gate device and the 40 kohm resistor, which is
+folded in six fingers by the kit's generator. The 1 x 1 um series MIM sits on
+the cell's top edge, and its top plate joins the tank rail there. Each side's
+255 units and one dummy fill a 16 x 16 grid. The active rows are placed in
+pairs, the upper row of a pair mirrored, so that both rows share one 0.3 um
+metal4 rail on their common edge. The pairs run P N N P P N N P and so on,
+which gives each side eight rails and keeps both sides' centroids on the
+centre of the array. Every bit's units are placed in pairs that are
+point-symmetric about that centre, except bit 0, whose single unit sits next
+to the centre with a dummy opposite. A ring of dummy units surrounds the
+array. The devices of a dummy are tied to VSS. A dummy in the side columns
+keeps its series MIM's plates on the row's rail without a capm, so every
+active unit has the same neighbours, while the dummy rows face the array
+with their VSS edge and carry no rail. A VSS metal4 strip runs along the VSS
+edge of every row.
 
 The lines and VDD run on metal2 along each row to metal3 spines on the left
-edge, and the tank rails run on metal4 to an OUTP spine on the left and an
-OUTN spine on the right. Every port is labelled on its spine.
+edge, and no tank metal crosses them. The rails run to two spines on the
+right edge: OUTP's on metal4, and OUTN's on metal5 over the ends of its own
+rails, which it takes up through a via4 each. Every port is labelled on its
+spine.
 
 ============  =======  ==================================
 Port          Layer    Place
 ============  =======  ==================================
 LINE[7:0]     metal3   Left edge, LINE[7] outermost
 VDD, VSS      metal3   Left edge, next to the array
-OUTP          metal4   Left edge, outside the line spines
-OUTN          metal4   Right edge
+OUTN          metal5   Right edge, next to the array
+OUTP          metal4   Right edge, outside OUTN
 ============  =======  ==================================
 
 The figures below come from ``signoff run signoff/fine_bank.toml -j 2`` of
-commit 83d5f5a, on the extracted array (capacitance only) at every corner.
-The run passed, and took 3.2 minutes of wall time, of which the extraction
-for LVS and for simulation took about 16 s each. The extracted step
-is about 10 % above the schematic's 26 kHz at typical, because the tank rail
-and the series MIM's stub couple onto each gate node.
+commit 1909d81, on the extracted array (capacitance only) at every corner.
+The run passed, and took 3.4 minutes of wall time, of which the extraction
+for LVS and for simulation took about 20 s each. The tank loads are read
+from the netlist of ``signoff extract signoff/fine_bank.toml fine_bank``.
+The extracted step is about 10 % above the schematic's 26 kHz at typical,
+because the series MIM's top plate and the rail couple 0.38 fF onto each
+gate node.
 
-==============================  ====================  ======================
-Figure                          Value                 Limit
-==============================  ====================  ======================
-Fine steps at tt                28.1 to 29.0 kHz      10 to 60 kHz
-Fine steps at slow              37.2 to 38.3 kHz      10 to 60 kHz
-Fine steps at cold              37.4 to 38.5 kHz      10 to 60 kHz
-Fine steps at fast              20.7 to 21.4 kHz      10 to 60 kHz
-Fine range at tt                7.34 MHz
-Area                            54,634 um2 (178.5 x 306.1 um)
-Tank wiring to VSS, VDD, lines  339 fF on OUTP, 306 fF on OUTN
-==============================  ====================  ======================
+=====================================  ==============================  ==============
+Figure                                 Value                           Limit
+=====================================  ==============================  ==============
+Fine steps at tt                       28.3 to 29.7 kHz                10 to 60 kHz
+Fine steps at slow                     37.4 to 39.0 kHz                10 to 60 kHz
+Fine steps at cold                     37.7 to 39.3 kHz                10 to 60 kHz
+Fine steps at fast                     20.9 to 22.0 kHz                10 to 60 kHz
+Fine range at tt                       7.34 MHz
+c_diff at code 255 at slow             532.7 fF (schematic 420.9 fF)
+Area                                   55,233 um2 (180.5 x 306.0 um)
+Tank wiring to VSS, VDD, lines         126 fF on OUTP, 128 fF on OUTN
+OUTP to OUTN                           2.9 fF
+=====================================  ==============================  ==============
 
-Note that the drawn array loads each tank node with about 320 fF of wiring,
-against the 15 fF that the estimated wire load gives it, so the band rows must
-be run again once the dco configuration uses the extracted array.
+The same ``c_diff`` of 532.7 fF at code 255 at slow comes from ``signoff sim
+signoff/dco.toml fine --corner slow`` on the same commit, whose 30 mismatch
+samples at slow give steps from 29.9 to 44.2 kHz. Note that the fine bench
+reads the current of OUTP alone, so ``c_diff`` holds OUTP's wiring, which the
+layout keeps equal to OUTN's.
 
 .. image:: fine_bank_layout.png
 

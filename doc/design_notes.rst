@@ -270,7 +270,9 @@ Tank rail coupling onto the gate nodes
    1.75 um from both top plates, and no VSS shield was kept between rows,
    because a shield 0.3 um from each rail added about 0.3 fF of tank load a
    unit. A rail moved 0.3 um towards the next row cut the net coupling by
-   only 17 % and added 30 fF of tank load a side, so the rail stays midway.
+   only 17 % and added 30 fF of tank load a side, so the rail stayed midway.
+   The rails have since moved to the boundaries of row pairs, as described
+   under the tank load of the drawn array.
 
 Short steps at the carries into bit 5
    In the first extracted array the steps at tt ran from 22.6 to 30.5 kHz,
@@ -280,7 +282,84 @@ Short steps at the carries into bit 5
    that column holds 4 of bit 5's 32 units a side. A dummy now keeps its
    plates and its stub on the row's rail but has no capm, and the dummy rows
    carry rails too. Every gate then sees the same couplings, and the steps at
-   tt run from 28.1 to 29.0 kHz.
+   tt run from 28.1 to 29.0 kHz. In the array as now drawn, the dummy rows
+   face the array with their VSS edge and carry neither rail nor top plate.
+
+Tank load of the drawn array
+   Once the dco configuration simulated the extracted array, the all-ones
+   code at slow ran at 2.417 GHz, below the 2.48 GHz limit, against 2.775 GHz
+   on the schematic. The fine bench's ``c_diff`` at code 255 at slow was 707.5
+   fF extracted against 420.9 fF on the schematic. Magic's side halo in the
+   kit's technology file is 8 um, and each edge of a metal4 wire couples about
+   37 aF/um to the substrate and 46 aF/um to metal2 below it, so the load came
+   from the length of tank metal more than from its width. OUTP alone carried
+   339 fF of wiring to VSS, VDD and the lines, 229 fF to the gate nodes, and
+   every gate node coupled to the other side's rail.
+
+   The array was changed in the steps below, in this order. Each ``c_diff``
+   is at code 255 at slow, from a copy of the fine bench's slow deck cut to
+   codes 0 and 255, run on the netlist of ``signoff extract
+   signoff/fine_bank.toml fine_bank``. The last column is the mean coupling
+   of a gate node to its own tank. The row pairs ran P P N N at first, and
+   the ninth rail served the dummy rows.
+
+   ===========================================================  ===========  =====================
+   Change                                                       c_diff (fF)  Gate to own tank (fF)
+   ===========================================================  ===========  =====================
+   Drawn array before the changes                               707.5        0.637
+   Row pairs about shared 0.3 um rails, tracks at 0.5 um pitch  613.3        0.551
+   Series MIM against the rail, no stub over the tracks         556.5        0.375
+   Ninth rail to OUTN, rails and spines cut to length           540.6        0.375
+   VSS metal4 strip on each row's VSS edge                      540.5        0.375
+   Source and drain straps with a via each, no metal1 join      539.5        0.376
+   Both tank spines on the right, OUTN over OUTP on metal5      534.6        0.376
+   OUTN's metal5 spine over its own rail ends                   532.7        0.376
+   Eight rails a side, no rail for the dummy rows               532.7        0.376
+   ===========================================================  ===========  =====================
+
+   Pairing the rows removed the gate's 0.26 fF coupling to the other side's
+   rail and half of the rail length. The stub from the series MIM up to the
+   rail ran over the top line tracks and was the largest single term, so the
+   MIM now sits against the rail, and its bottom plate keeps the 1.2 um that
+   capm.2b asks from the mirrored row's. The mirrored rows first failed
+   difftap.3 and li.3 where two substrate taps met on the VSS edge, so the tap
+   now reaches the cell's edge and merges with its neighbour.
+
+   The extracted netlist now holds 6,644 capacitors against 7,155 before.
+   The gate nodes couple to other nodes than their own tank, own line and VSS
+   in 5,048 of them against 5,559. Only the 510 couplings to the other side's
+   rail went, because every gate node still reaches each line and VDD, where
+   its metal3 feed crosses the tracks, and about four other gate nodes.
+
+   The VSS metal4 strip did not lower the load. It cut the coupling between
+   facing P and N gate nodes across the VSS edge from 0.70 to 0.11 fF, and
+   the smallest step at tt rose from 27.2 to 27.7 kHz over this and the step
+   before it, but every gate still coupled to as many nodes as before,
+   because the halo reaches past the strip. Stepping OUTN's rails over the OUTP spine on metal5 removed OUTP's
+   crossing of the line spines but raised the OUTP to OUTN coupling from 0.9
+   to 6.8 fF, which counts in full in ``c_diff``. With the metal5 spine over
+   OUTN's rail ends the OUTP rails cross it at 0.3 um wide, and the coupling
+   fell to 2.9 fF.
+
+   The last step left OUTP's load as it was, since the bench reads the
+   current of OUTP, and cut OUTN's wiring from 158 to 128 fF, so both sides
+   now carry the same load. A variant with the upper row rotated by 180
+   degrees instead of mirrored cut the P to N gate coupling to 9 aF, but its
+   resistors came within 0.4 um of the next row's taps (poly.9) and it was
+   dropped.
+
+   The steps at tt on the final array run from 28.3 to 29.7 kHz, a little
+   wider than the 28.1 to 29.0 kHz before. A unit of bits 5 to 7, which hold
+   the units next to the dummy columns, moves up to 0.08 % more capacitance
+   than one of bits 1 to 4, and the carries multiply that. A copy of the tt
+   deck run on the netlist with every gate-to-gate coupling taken out gave
+   27.5 to 28.9 kHz, with bits 5 to 7 low instead of high. Two effects of
+   about the same size are therefore at work: the coupling between
+   neighbouring gates in different states (0.46 fF a gate against 0.22 fF
+   before, most of it between series MIM bottom plates that face each other
+   across a rail), and the extra load to VSS of a gate next to a dummy. A VSS
+   metal4 strip between the columns cut the gate coupling to 0.21 fF a gate
+   but widened the steps at tt to 27.8 to 30.1 kHz, so it was not kept.
 
 Crossings of supply, temperature and process
 --------------------------------------------
