@@ -1,7 +1,7 @@
 # Fine bank array
 
 # Array plan, in um
-set pitch 9.0          ;# unit cell, square: the series MIM keeps 1.34 um (capm.11) from both shunt plates
+set pitch 9.0          ;# unit cell, square: the series MIM keeps 1.34 um (capm.11) from the mirrored row's plate
 set columns 16         ;# active units a row, each row one side
 set grid_rows 16       ;# a side is a 16 x 16 grid
 set track_y0 3.9       ;# LINE[0] track centre, just above the gate contact
@@ -264,7 +264,7 @@ for {set row 0} {$row <= $last_row} {incr row} {
 
 # Draw one rail for each pair of active rows
 # Every rail starts at the first top plate, so no rail crosses the spines of the left edge. OUTN's
-# rails step over the OUTP spine on metal5.
+# spine sits on metal5 over its own rail ends, and OUTP's rails pass under it at 0.3 um.
 set spine_y [dict create P {} N {}]
 for {set row 1} {$row < $last_row} {incr row 2} {
     set y [expr {($row + 1) * $pitch}]
