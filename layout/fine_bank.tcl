@@ -5,8 +5,8 @@ set pitch 9.0          ;# unit cell, square: the series MIM keeps 1.34 um (capm.
 set columns 16         ;# active units a row, each row one side
 set grid_rows 16       ;# a side is a 16 x 16 grid
 set track_y0 3.9       ;# LINE[0] track centre, just above the gate contact
-set track_pitch 0.5    ;# metal2 0.25 wide, so LINE[7] ends 1.35 um below the rail
-set track_width 0.25
+set track_pitch 0.46   ;# metal2 0.2 wide, so LINE[7] ends 1.63 um below the rail
+set track_width 0.2
 set vdd_y 3.2
 set rail_width 0.3     ;# metal4 minimum, centred on the cell's top edge
 
