@@ -205,34 +205,38 @@ OUTN          metal5   Right edge, next to the array
 OUTP          metal4   Right edge, outside OUTN
 ============  =======  ==================================
 
-The figures below come from ``signoff run signoff/fine_bank.toml -j 2`` of
-commit 1909d81, on the extracted array (capacitance only) at every corner.
-The run passed, and took 3.4 minutes of wall time, of which the extraction
-for LVS and for simulation took about 20 s each. The tank loads are read
-from the netlist of ``signoff extract signoff/fine_bank.toml fine_bank``.
-The extracted step is about 10 % above the schematic's 26 kHz at typical,
-because the series MIM's top plate and the rail couple 0.38 fF onto each
-gate node.
+The figures below come from ``signoff run signoff/fine_bank.toml -j 1`` of
+commit bfb2e42, on the extracted array (capacitance only) at every corner. The
+run passed, and took 6.0 minutes of wall time with one simulation at a time
+(3.4 minutes with ``-j 2`` on the commit before), of which the extraction for
+LVS and for simulation took about 10 s each. The tank loads are read from the
+netlist of ``signoff extract signoff/fine_bank.toml fine_bank``. The extracted
+step is about 10 % above the schematic's 26 kHz at typical, because the series
+MIM's top plate and the rail couple 0.38 fF onto each gate node. The extracted
+netlist holds 6,644 capacitors.
 
 =====================================  ==============================  ==============
 Figure                                 Value                           Limit
 =====================================  ==============================  ==============
-Fine steps at tt                       28.3 to 29.7 kHz                10 to 60 kHz
-Fine steps at slow                     37.4 to 39.0 kHz                10 to 60 kHz
-Fine steps at cold                     37.7 to 39.3 kHz                10 to 60 kHz
-Fine steps at fast                     20.9 to 22.0 kHz                10 to 60 kHz
-Fine range at tt                       7.34 MHz
-c_diff at code 255 at slow             532.7 fF (schematic 420.9 fF)
+Fine steps at tt                       28.6 to 29.8 kHz                10 to 60 kHz
+Fine steps at slow                     37.8 to 39.1 kHz                10 to 60 kHz
+Fine steps at cold                     38.0 to 39.4 kHz                10 to 60 kHz
+Fine steps at fast                     21.1 to 22.1 kHz                10 to 60 kHz
+Fine range at tt                       7.37 MHz
+c_diff at code 255 at slow             530.4 fF (schematic 420.9 fF)
 Area                                   55,233 um2 (180.5 x 306.0 um)
-Tank wiring to VSS, VDD, lines         126 fF on OUTP, 128 fF on OUTN
+Tank wiring to VSS, VDD, lines         121 fF on OUTP, 123 fF on OUTN
 OUTP to OUTN                           2.9 fF
 =====================================  ==============================  ==============
 
-The same ``c_diff`` of 532.7 fF at code 255 at slow comes from ``signoff sim
-signoff/dco.toml fine --corner slow`` on the same commit, whose 30 mismatch
-samples at slow give steps from 29.9 to 44.2 kHz. Note that the fine bench
-reads the current of OUTP alone, so ``c_diff`` holds OUTP's wiring, which the
-layout keeps equal to OUTN's.
+The dco configuration was run on commit 1909d81, whose array gave 532.7 fF at
+code 255 at slow in the fine bank's own run. ``signoff sim signoff/dco.toml
+fine --corner slow`` gave the same ``c_diff``, and its 30 mismatch samples at
+slow gave steps from 29.9 to 44.2 kHz. ``signoff sim signoff/dco.toml band
+--corner slow`` put the all-ones code at 2.616 GHz against the 2.48 GHz limit,
+and the all-zero code at 1.967 GHz. Note that the fine bench reads the current
+of OUTP alone, so ``c_diff`` holds OUTP's wiring, which the layout keeps equal
+to OUTN's.
 
 .. image:: fine_bank_layout.png
 

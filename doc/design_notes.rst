@@ -315,6 +315,7 @@ Tank load of the drawn array
    Both tank spines on the right, OUTN over OUTP on metal5      534.6        0.376
    OUTN's metal5 spine over its own rail ends                   532.7        0.376
    Eight rails a side, no rail for the dummy rows               532.7        0.376
+   Line tracks 0.2 um wide at 0.46 um pitch                     530.4        0.379
    ===========================================================  ===========  =====================
 
    Pairing the rows removed the gate's 0.26 fF coupling to the other side's
@@ -348,18 +349,25 @@ Tank load of the drawn array
    resistors came within 0.4 um of the next row's taps (poly.9) and it was
    dropped.
 
-   The steps at tt on the final array run from 28.3 to 29.7 kHz, a little
-   wider than the 28.1 to 29.0 kHz before. A unit of bits 5 to 7, which hold
-   the units next to the dummy columns, moves up to 0.08 % more capacitance
-   than one of bits 1 to 4, and the carries multiply that. A copy of the tt
-   deck run on the netlist with every gate-to-gate coupling taken out gave
-   27.5 to 28.9 kHz, with bits 5 to 7 low instead of high. Two effects of
+   The steps at tt on the final array run from 28.6 to 29.8 kHz, a little
+   wider than the 28.1 to 29.0 kHz before. With eight rails a side and the
+   tracks at 0.5 um pitch they ran from 28.3 to 29.7 kHz. There, a unit of
+   bits 5 to 7, which hold the units next to the dummy columns, moved up to
+   0.08 % more capacitance than one of bits 1 to 4, and the carries multiply
+   that. A copy of the tt deck run on that netlist with every gate-to-gate
+   coupling taken out gave 27.5 to 28.9 kHz, with bits 5 to 7 low instead of
+   high. Two effects of
    about the same size are therefore at work: the coupling between
    neighbouring gates in different states (0.46 fF a gate against 0.22 fF
    before, most of it between series MIM bottom plates that face each other
    across a rail), and the extra load to VSS of a gate next to a dummy. A VSS
    metal4 strip between the columns cut the gate coupling to 0.21 fF a gate
    but widened the steps at tt to 27.8 to 30.1 kHz, so it was not kept.
+
+   With the final array in the dco configuration, ``signoff sim
+   signoff/dco.toml band --corner slow`` at commit 1909d81 (``c_diff`` 532.7
+   fF) put the all-ones code at 2.616 GHz, 5.5 % above the 2.48 GHz limit,
+   and the all-zero code at 1.967 GHz. The cold corner was not run.
 
 Crossings of supply, temperature and process
 --------------------------------------------
