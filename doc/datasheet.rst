@@ -229,14 +229,13 @@ Tank wiring to VSS, VDD, lines         121 fF on OUTP, 123 fF on OUTN
 OUTP to OUTN                           2.9 fF
 =====================================  ==============================  ==============
 
-The dco configuration was run on commit 1909d81, whose array gave 532.7 fF at
-code 255 at slow in the fine bank's own run. ``signoff sim signoff/dco.toml
-fine --corner slow`` gave the same ``c_diff``, and its 30 mismatch samples at
-slow gave steps from 29.9 to 44.2 kHz. ``signoff sim signoff/dco.toml band
---corner slow`` put the all-ones code at 2.616 GHz against the 2.48 GHz limit,
-and the all-zero code at 1.967 GHz. Note that the fine bench reads the current
-of OUTP alone, so ``c_diff`` holds OUTP's wiring, which the layout keeps equal
-to OUTN's.
+``signoff sim signoff/dco.toml fine --corner slow`` on commit bfb2e42 gave the
+same ``c_diff`` of 530.4 fF, and its 30 mismatch samples at slow gave steps
+from 30.2 to 44.6 kHz. The band was run on commit 1909d81, whose array gave
+532.7 fF: ``signoff sim signoff/dco.toml band --corner slow`` put the all-ones
+code at 2.616 GHz against the 2.48 GHz limit, and the all-zero code at 1.967
+GHz. Note that the fine bench reads the current of OUTP alone, so ``c_diff``
+holds OUTP's wiring, which the layout keeps equal to OUTN's.
 
 .. image:: fine_bank_layout.png
 
