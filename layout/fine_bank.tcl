@@ -1,13 +1,14 @@
 # Fine bank array
 
 # Array plan, in um
-set pitch 9.0          ;# unit cell, square: the series MIM keeps 1.34 um (capm.11) from both shunt plates
+set pitch 9.0          ;# unit cell, square: the series MIM keeps 1.34 um (capm.11) from the mirrored row's plate
 set columns 16         ;# active units a row, each row one side
-set pair_rows 16       ;# a P row and an N row each, so a side is a 16 x 16 grid
+set grid_rows 16       ;# a side is a 16 x 16 grid
 set track_y0 3.9       ;# LINE[0] track centre, just above the gate contact
-set track_pitch 0.6    ;# metal2 0.3 wide and 0.3 apart
+set track_pitch 0.46   ;# metal2 0.2 wide, so LINE[7] ends 1.63 um below the rail
+set track_width 0.2
 set vdd_y 3.2
-set rail_y {7.65 8.15} ;# tank rail, 1.75 um from this unit's shunt top plate and from the next row's
+set rail_width 0.3     ;# metal4 minimum, centred on the cell's top edge
 
 proc rect {layer x1 y1 x2 y2} {
     box ${x1}um ${y1}um ${x2}um ${y2}um
@@ -27,7 +28,7 @@ proc track_y {bit} {
     expr {$::track_y0 + $bit * $::track_pitch}
 }
 
-# Draw one unit: bit 0 to 7 wires it to that line, -1 makes it a dummy
+# Draw one unit: bit 0 to 7 wires it to that line, -1 makes it a dummy, -2 a dummy with no rail
 proc draw_unit {name bit} {
     load $name
     select top cell
@@ -40,7 +41,6 @@ proc draw_unit {name bit} {
         w 0.35 l 6.92 nx 6 snake 1 guard 0 ;# 40 kohm, 5 ns with the 120 fF gate node
 
     # Draw the gate device with its gate contact at the bottom only
-    # Its source and drain then join over the top.
     box 5.91um 3.26um 5.91um 3.26um
     magic::gencell sky130::sky130_fd_pr__nfet_01v8 ${name}_gate \
         w 4 l 2 nf 1 guard 0 topc 0 botc 1 ;# 8 um2, 63 fF inverted against 13 fF depleted
@@ -52,9 +52,9 @@ proc draw_unit {name bit} {
     }
 
     # Strap source and drain across the line tracks
-    rect metal1 5.85 3.8 6.28 8.6
-    rect metal1 8.2 3.8 8.63 8.6
-    rect metal1 5.85 8.3 8.63 8.6
+    # Each strap takes its own via to the line, because a metal1 join over the top sat 0.75 um from the rail.
+    rect metal1 5.85 3.8 6.28 7.75
+    rect metal1 8.2 3.8 8.63 7.75
 
     # Join gate contact, resistor head and the gate's via stack
     rect metal1 4.45 1.0 7.75 1.4
@@ -63,18 +63,24 @@ proc draw_unit {name bit} {
     rect metal2 7.25 1.9 7.75 2.75
     via via2 7.5 2.54 0.28 0.5 metal2 metal3
 
-    # Tap the substrate up to metal3
-    rect psd 5.4 0.05 5.9 0.45
+    # Tap the substrate up to metal3, merging with the mirrored row's tap on the cell's edge
+    rect psd 5.4 0 5.9 0.45
     rect psc 5.565 0.165 5.735 0.335
-    rect li 5.45 0.05 5.85 0.45
+    rect li 5.45 0 5.85 0.45
     rect viali 5.565 0.165 5.735 0.335
     rect metal1 5.4 0.0 5.9 0.5
     rect via1 5.52 0.12 5.78 0.38
     rect metal2 5.4 0.0 6.35 0.5
     rect via2 5.95 0.11 6.23 0.39
 
-    # Run VSS along the row
+    # Run VSS along the row, on metal4 too
+    # The metal4 strip shields each gate's top plate from the other side's gate in the mirrored row
+    # below, which otherwise couples by 0.7 fF and makes the steps depend on the facing unit's bit.
     rect metal3 0 0 $::pitch 0.5
+    rect metal4 0 0 $::pitch 0.45
+    foreach x {1.5 4.5} {
+        rect via3 [expr {$x - 0.16}] 0.065 [expr {$x + 0.16}] 0.385
+    }
 
     # Draw the shunt MIM, its top plate the gate node
     rect metal3 0.36 0 5.64 6.04
@@ -82,16 +88,20 @@ proc draw_unit {name bit} {
     rect mimcc 0.58 0.98 5.42 5.82
     rect metal4 0.5 0.9 5.5 5.9
 
-    # Draw the series MIM on the gate's metal3, its top plate up to the tank rail
-    # A dummy keeps both plates and the stub but no capm, so every unit's neighbours look alike.
-    rect metal3 6.86 4.06 8.14 5.34
-    rect metal3 7.25 2.2 7.75 4.06
+    # Draw the series MIM against the tank rail on the cell's top edge, fed from the gate on metal3
+    # Its top plate joins the rail directly, because a metal4 stub over the line tracks loaded the tank.
+    # Its bottom plate keeps 1.2 um from the mirrored row's (capm.2b). A dummy keeps both plates but
+    # no capm, so every unit's neighbours look alike.
+    rect metal3 7.25 2.2 7.75 3.4
+    rect metal3 7.35 3.4 7.65 7.12
+    rect metal3 6.86 7.12 8.14 8.4
     if {$bit >= 0} {
-        rect mimcap 7.0 4.2 8.0 5.2 ;# 1 x 1 um, the smallest, sets the step near 26 kHz
-        rect mimcc 7.08 4.28 7.92 5.12
+        rect mimcap 7.0 7.26 8.0 8.26 ;# 1 x 1 um, the smallest, sets the step near 26 kHz
+        rect mimcc 7.08 7.34 7.92 8.18
     }
-    rect metal4 7.0 4.2 8.0 5.2
-    rect metal4 7.25 5.2 7.75 [lindex $::rail_y 1]
+    if {$bit >= -1} {
+        rect metal4 7.0 7.26 8.0 $::pitch
+    }
 
     # Join the shunt's top plate to the series MIM's bottom plate
     rect metal4 5.4 2.8 7.75 3.32
@@ -102,11 +112,13 @@ proc draw_unit {name bit} {
         rect metal1 0.4 2.4 0.75 3.45
         via via1 0.575 $::vdd_y 0.26 0.4 metal1 metal2
         via via1 6.065 [track_y $bit] 0.26 0.4 metal1 metal2
+        via via1 8.415 [track_y $bit] 0.26 0.4 metal1 metal2
     } else {
         # Tie every device node of a dummy to the tap
         rect metal1 5.5 0.5 5.8 1.0
         rect metal1 0.4 1.0 4.9 1.4
         rect metal1 5.85 3.31 6.4 3.9
+        rect metal1 8.0 3.31 8.63 3.9
     }
     save $name
 }
@@ -155,11 +167,32 @@ proc centroid_map {size} {
     return $map
 }
 
-# Place a cell by its lower left corner
+# Tell the side of an active array row
+# Active rows pair up about a shared rail, and the pairs run P N N P P N N P and so on, which keeps
+# both sides' centroids on the array's centre with eight rails a side.
+proc row_side {row} {
+    expr {(($row - 1) / 2) % 4 == 0 || (($row - 1) / 2) % 4 == 3 ? "P" : "N"}
+}
+
+# Give the height of a point of a unit in its array row
+# The upper row of a pair is mirrored, so that both rows of a pair face their rail. The dummy rows
+# face the array with their VSS edge.
+proc row_y {row local} {
+    if {$row % 2 == 0} {
+        return [expr {($row + 1) * $::pitch - $local}]
+    }
+    expr {$row * $::pitch + $local}
+}
+
+# Place a cell by its lower left corner, mirrored in an upper row
 proc place {cell column row} {
     box [expr {$column * $::pitch}]um [expr {$row * $::pitch}]um \
         [expr {$column * $::pitch}]um [expr {$row * $::pitch}]um
-    getcell $cell child 0 0
+    if {$row % 2 == 0} {
+        getcell $cell v child 0 ${::pitch}um
+    } else {
+        getcell $cell child 0 0
+    }
 }
 
 proc port_label {text layer x1 y1 x2 y2} {
@@ -172,22 +205,34 @@ for {set bit 0} {$bit < 8} {incr bit} {
     draw_unit fine_unit_b$bit $bit
 }
 draw_unit fine_dummy -1
+draw_unit fine_dummy_edge -2
 
 load fine_bank
 select top cell
 erase *
 
-# Place the array: a dummy ring outside, a P row and an N row for each grid row
-set map [centroid_map $pair_rows]
+# List each side's active rows, bottom up, as its grid rows
+set map [centroid_map $grid_rows]
 set last_column [expr {$columns + 1}]
-set last_row [expr {2 * $pair_rows + 1}]
+set last_row [expr {2 * $grid_rows + 1}]
+set grid_row [dict create]
+set count [dict create P 0 N 0]
+for {set row 1} {$row < $last_row} {incr row} {
+    set side [row_side $row]
+    dict set grid_row $row [dict get $count $side]
+    dict incr count $side
+}
+
+# Place the array inside a ring of dummies
 for {set row 0} {$row <= $last_row} {incr row} {
     for {set column 0} {$column <= $last_column} {incr column} {
         set bit -1
         if {$row > 0 && $row < $last_row && $column > 0 && $column < $last_column} {
-            set bit [dict get $map [expr {($row - 1) / 2}],[expr {$column - 1}]]
+            set bit [dict get $map [dict get $grid_row $row],[expr {$column - 1}]]
         }
-        if {$bit < 0} {
+        if {$row == 0 || $row == $last_row} {
+            place fine_dummy_edge $column $row
+        } elseif {$bit < 0} {
             place fine_dummy $column $row
         } else {
             place fine_unit_b$bit $column $row
@@ -195,7 +240,7 @@ for {set row 0} {$row <= $last_row} {incr row} {
     }
 }
 
-# Draw the spines: VSS, VDD and LINE[0] to LINE[7] on metal3 and OUTP on metal4 on the left, OUTN on the right
+# Draw the spines: VSS, VDD and LINE[0] to LINE[7] on metal3 on the left, OUTP and OUTN on the right
 set width [expr {($last_column + 1) * $pitch}]
 set height [expr {($last_row + 1) * $pitch}]
 set vss_x {-1.9 -0.9}    ;# 1.34 um from the dummy column's shunt MIM (capm.11)
@@ -203,46 +248,52 @@ set vdd_x {-3.0 -2.4}    ;# 0.6 um wide and 0.4 um apart, room for a via2 pad
 proc line_x {bit} {
     list [expr {-4.0 - $bit}] [expr {-3.4 - $bit}]
 }
-set outp_x {-13.5 -12.0} ;# 1.5 um of metal4 for the current of 256 units a side
-set outn_x [list [expr {$width + 1.5}] [expr {$width + 3.0}]]
+set outp_x [list [expr {$width + 6.5}] [expr {$width + 7.5}]] ;# metal4, 1 um for 5 mA at 2.44 GHz
+set outn_x [list [expr {$width - 0.4}] [expr {$width + 1.2}]] ;# metal5, its minimum width
 rect metal3 [lindex $vss_x 0] 0 [lindex $vss_x 1] $height
 rect metal3 [lindex $vdd_x 0] 0 [lindex $vdd_x 1] $height
 for {set bit 0} {$bit < 8} {incr bit} {
     rect metal3 [lindex [line_x $bit] 0] 0 [lindex [line_x $bit] 1] $height
 }
-rect metal4 [lindex $outp_x 0] 0 [lindex $outp_x 1] $height
-rect metal4 [lindex $outn_x 0] 0 [lindex $outn_x 1] $height
 
 # Join each row's VSS strip to its spine
 for {set row 0} {$row <= $last_row} {incr row} {
-    set y [expr {$row * $pitch}]
-    rect metal3 [lindex $vss_x 0] $y 0 [expr {$y + 0.5}]
+    set bottom [expr {min([row_y $row 0], [row_y $row 0.5])}]
+    rect metal3 [lindex $vss_x 0] $bottom 0 [expr {$bottom + 0.5}]
 }
 
-# Draw the rails of every row and the tracks of each active row
-# The dummy rows carry rails too, so that the first P row sees an OUTN rail below it like every
-# other P row, and no dummy's top plate floats.
-for {set row 0} {$row <= $last_row} {incr row} {
-    set y [expr {$row * $pitch}]
-    set rail_bottom [expr {$y + [lindex $rail_y 0]}]
-    set rail_top [expr {$y + [lindex $rail_y 1]}]
-    if {$row % 2 == 1} {
-        rect metal4 [lindex $outp_x 0] $rail_bottom $width $rail_top
+# Draw one rail for each pair of active rows
+# Every rail starts at the first top plate, so no rail crosses the spines of the left edge. OUTN's
+# spine sits on metal5 over its own rail ends, and OUTP's rails pass under it at 0.3 um.
+set spine_y [dict create P {} N {}]
+for {set row 1} {$row < $last_row} {incr row 2} {
+    set y [expr {($row + 1) * $pitch}]
+    set side [row_side $row]
+    if {$side eq "P"} {
+        rect metal4 7.0 [expr {$y - $rail_width / 2.0}] [lindex $outp_x 0] [expr {$y + $rail_width / 2.0}]
+        dict lappend spine_y P [expr {$y - $rail_width / 2.0}] [expr {$y + $rail_width / 2.0}]
     } else {
-        rect metal4 0 $rail_bottom [lindex $outn_x 1] $rail_top
+        rect metal4 7.0 [expr {$y - $rail_width / 2.0}] $width [expr {$y + $rail_width / 2.0}]
+        via via4 [expr {$width + 0.4}] $y 1.18 1.2 metal4 metal5
+        dict lappend spine_y N [expr {$y - 0.8}] [expr {$y + 0.8}]
     }
-    if {$row == 0 || $row == $last_row} {
-        continue
-    }
+}
+foreach side {P N} spine [list $outp_x $outn_x] layer {metal4 metal5} {
+    set ends [lsort -real [dict get $spine_y $side]]
+    rect $layer [lindex $spine 0] [lindex $ends 0] [lindex $spine 1] [lindex $ends end]
+}
 
-    set track [expr {$y + $vdd_y}]
+# Draw the tracks of each active row
+set half [expr {$track_width / 2.0}]
+for {set row 1} {$row < $last_row} {incr row} {
+    set track [row_y $row $vdd_y]
     rect metal2 [lindex $vdd_x 0] [expr {$track - 0.15}] $width [expr {$track + 0.15}]
-    via via2 [expr {([lindex $vdd_x 0] + [lindex $vdd_x 1]) / 2.0}] $track 0.28 0.5 metal2 metal3
+    via via2 [expr {([lindex $vdd_x 0] + [lindex $vdd_x 1]) / 2.0}] $track 0.28 0.4 metal2 metal3
     for {set bit 0} {$bit < 8} {incr bit} {
-        set track [expr {$y + [track_y $bit]}]
+        set track [row_y $row [track_y $bit]]
         set spine [line_x $bit]
-        rect metal2 [lindex $spine 0] [expr {$track - 0.15}] $width [expr {$track + 0.15}]
-        via via2 [expr {([lindex $spine 0] + [lindex $spine 1]) / 2.0}] $track 0.28 0.5 metal2 metal3
+        rect metal2 [lindex $spine 0] [expr {$track - $half}] $width [expr {$track + $half}]
+        via via2 [expr {([lindex $spine 0] + [lindex $spine 1]) / 2.0}] $track 0.28 0.4 metal2 metal3
     }
 }
 
@@ -254,7 +305,7 @@ for {set bit 0} {$bit < 8} {incr bit} {
     port_label LINE\[$bit\] metal3 [lindex [line_x $bit] 0] $label_y [lindex [line_x $bit] 1] [expr {$label_y + 1}]
 }
 port_label OUTP metal4 [lindex $outp_x 0] $label_y [lindex $outp_x 1] [expr {$label_y + 1}]
-port_label OUTN metal4 [lindex $outn_x 0] $label_y [lindex $outn_x 1] [expr {$label_y + 1}]
+port_label OUTN metal5 [lindex $outn_x 0] $label_y [lindex $outn_x 1] [expr {$label_y + 1}]
 
 save fine_bank
 gds write fine_bank.gds
