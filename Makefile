@@ -61,7 +61,7 @@ signoff: deps all
 .PHONY: crossings
 CROSSINGS_JOBS ?= 3
 
-crossings: deps netlist
+crossings: deps netlist layout
 	signoff run crossings/dco_crossings.toml -j $(CROSSINGS_JOBS)
 
 clean:

@@ -1,4 +1,5 @@
 Band edges from an initial kick
+* KLU, because the extracted fine array's coupling fills the matrix
 .option klu
 .include ../spice/dco.spice
 

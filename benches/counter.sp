@@ -1,4 +1,5 @@
 Counter reading over one 100 ns mask
+* KLU, because the extracted fine array's coupling fills the matrix
 .option klu
 .include whole_circuit.spice
 

@@ -1,4 +1,5 @@
 Estimation sequence over two 100 ns masks
+* KLU, because the extracted fine array's coupling fills the matrix
 .option klu
 .include whole_circuit.spice
 

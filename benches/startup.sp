@@ -1,6 +1,5 @@
 Start-up from enable with seeded tank noise
 .include ../spice/dco.spice
-.param noise_sigma=0
 
 * supplies and bias; EN is high for the noise analysis and rises at 10 ns in the transient
 vdd vdd 0 {vdd}
@@ -17,7 +16,7 @@ xload div16 0 0 vdd vdd load sky130_fd_sc_hd__buf_1
 * noise test input and the seeded noise that stands in for it
 itest 0 outp dc 0 ac 1
 vunit unit 0 dc 0 trrandom(2 10p 0 1 0)
-bnoise outn outp i={noise_sigma}*v(unit)
+gnoise outn outp unit 0 0
 
 * Leakage alone sets the divider's dynamic nodes at DC, so Newton fails on the
 * enabled circuit and ngspice's transient fallback lands on the disabled core.
@@ -52,8 +51,11 @@ end
 * single-ended input, so the differential current is half; 10 ps samples of white noise
 let sigma = input_density/2/sqrt(2*10p)
 print input_density sigma
-alterparam noise_sigma = $&sigma
-reset
+alter gnoise gain = $&sigma
+
+* Switch to KLU for the transient only, because it breaks .noise. The noise
+* source's gain is altered in place, since a reset would drop the option.
+option klu
 
 save v(outp) v(outn) v(div16)
 tran 10p 150n 0 10p

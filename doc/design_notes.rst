@@ -222,15 +222,59 @@ Divider at rest over mismatch
    through 2 kohm, DIV16 stayed still at 0.84 V and ran free at 0.86 V. At
    cold, sample 21 ran free with CLK no higher than 0.52 V, while sample 17
    rested at 0.70 V and held, so the divider's own mismatch decides as much as
-   the buffer's. Two stronger second-inverter nfets were tried on a scratch
-   copy. At 3 um three of the 30 cold samples counted edges, and at 3.5 um the
-   divider stopped at cold, 2.9 GHz and 0.3 V of swing. Skewing the second
-   inverter cannot open a window at cold, so the failure stands as pending. CLK
-   must rest nearer ground, or the divider must hold at a partial clock. The
-   size comments of the second inverter still gave the first skew tried (1.5
-   and 3 um) and now give the drawn 2 and 2.5 um. At cold, 2.9 GHz and 0.3 V of
-   swing, CLK reaches 1.43 V of 1.7 V, not the full rail that the first
-   inverter's comment claimed.
+   the buffer's. The size comments of the second inverter gave the first skew
+   tried (1.5 and 3 um) and now give the drawn 2 and 2.5 um. At cold, 2.9 GHz
+   and 0.3 V of swing, CLK reaches 1.43 V of 1.7 V, not the full rail that the
+   first inverter's comment claimed.
+
+   The cause lies in the divider as much as in the buffer. With a static
+   clock every TSPC stage leaves one node held only by leakage, and where that
+   node settles near the next stage's trip point the later stages run as a
+   ring. The divider alone was run with CLK held by a DC source through 2
+   kohm, 30 samples at each level, counting DIV16 edges from 20 to 60 ns
+   (scratch runs of the divider leaf on the schematic).
+
+   ======  ========================================  ==============================================
+   Corner  CLK levels run (V)                        Samples that counted
+   ======  ========================================  ==============================================
+   tt      0 to 0.3, 0.9 to 1.3, 1.6, 1.8            1 at 0.2 V, every one from 0.9 to 1.2 V
+   slow    1.1 to 1.3                                30 at 1.1 V, 4 at 1.2 V
+   cold    0 to 0.5, 0.7 to 1.3, 1.5, 1.7            3 at 0 V, 6 at 0.1 V, 1 at 0.2 V, 14 at 0.8 V,
+                                                     27 at 0.9 V, 11 at 1.0 V
+   fast    1.3 to 1.6                                30 at 1.3 V, 8 at 1.4 V
+   ======  ========================================  ==============================================
+
+   With CLK at 0 V the first stage's output floats, and at cold it rests at
+   0.86 to 0.89 V in every sample, which puts the second stage's clock near
+   mid-rail. A CLK held at ground therefore cannot keep the divider still at
+   cold, and a CLK held at VDD moves the floating node one stage on, where it
+   lands near a trip point less often but still does. A weak keeper on each
+   stage's dynamic node, or a defined rest state of the divider, is needed to
+   clear the row. That change lies in tspc_div16 and has not been made, so the
+   row stays pending.
+
+   The attempts below were made on the buffer, each run with the divider bench
+   at cold, 30 samples and 1 uV of swing. None cleared the row, and none is in
+   the drawn buffer, which is still the first skewed one (first inverters 4
+   and 2 um, second inverter 2 and 2.5 um). The last two changed the plan's
+   buffer more widely (6 x 6 um coupling MIMs, 12.9 fF of tank load a side
+   instead of 8.7 fF) without clearing the row, and would have left the
+   planted fault buffer_unskewed uncaught.
+
+   ======================================================  =============================================
+   Change to the drawn buffer                              Result at cold, 30 samples
+   ======================================================  =============================================
+   Second-inverter nfet 3 um                               3 of 30 samples counted
+   Second-inverter nfet 3.5 um                             no division at 2.9 GHz and 0.3 V of swing
+   2 Mohm from the first gate node to VSS                  gate swing at 2.9 GHz fell from 0.51 to
+                                                           0.32 V peak to peak through the resistor's
+                                                           capacitance, no division
+   First inverters 6 and 3 um, 6 x 6 um MIMs, feedback     CLK rests at 12 to 39 mV, 4 of 30 samples
+   split in two 100 kohm halves, 1 Mohm from the tap to    counted up to 2 edges (first stage floating)
+   VSS (CLK rests low)
+   Same with 600 kohm from the tap to VDD and a 2 and 1    CLK rests at 1.69 to 1.70 V, 1 of 30
+   um second inverter (CLK rests high)                     samples counted 2 edges (second stage)
+   ======================================================  =============================================
 
 Control loops in the AC benches
    The first sweep of the fine bank stopped after one code: each AC analysis

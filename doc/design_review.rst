@@ -190,7 +190,7 @@ Review of the first cut
    * - D3
      - The divider at rest was judged without mismatch, and at cold one of 30 samples counts 7 DIV16 edges with no tank swing
      - high
-     - None yet. A stronger second-inverter nfet (3 and 3.5 um) either kept the failure or stopped the divider at cold, 2.9 GHz and 0.3 V of swing
+     - None yet. Five buffer changes were tried and none cleared it, because a static clock leaves a TSPC node held by leakage near a trip point. A keeper in tspc_div16 is needed
      - Own row divider_rest_mismatch, 30 samples at tt and cold, listed as pending, and the fault buffer_unskewed against row divider_rest
    * - D4
      - The fine bank's schematic was written by a script and checked against it by a test, so the schematic was not the source that a designer edits
@@ -207,3 +207,13 @@ Review of the first cut
      - low
      - Mended
      - Reading this table
+   * - D7
+     - With the fine bank extracted, its tank rails, stubs and gate couplings added 287 fF differential at slow, and the all-ones code ran at 2.417 GHz against the 2.48 GHz limit
+     - high
+     - Row pairs about shared 0.3 um rails, the series MIM against the rail, no tank metal over the line tracks, both spines at one edge. The array's capacitance at code 255 at slow fell from 707.5 to 530.4 fF (420.9 fF on the schematic)
+     - Rows band_high and band_low at every corner on the extracted array
+   * - D8
+     - The extracted array's coupling capacitors made the whole-circuit transients 2 to 3.5 times slower, which put CI's longest run near 50 minutes
+     - medium
+     - KLU in the whole-circuit transients, and in the start-up transient after its .noise
+     - CI's wall time and each bench's CPU time, recorded in the README
