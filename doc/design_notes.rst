@@ -413,6 +413,29 @@ Tank load of the drawn array
    fF) put the all-ones code at 2.616 GHz, 5.5 % above the 2.48 GHz limit,
    and the all-zero code at 1.967 GHz. The cold corner was not run.
 
+Whole-circuit benches started late
+   The first cut's CI took 31.1 minutes, with the sequence run started 12
+   minutes in. Listing the whole-circuit benches first in ``signoff/dco.toml``
+   did not change that, because signoff submits its runs in the order of the
+   specification rows, and the locked rows of the counter and the sequence
+   come after those of the band, tuning, fine, start-up, loop and gm benches.
+   In CI the sequence run therefore starts once the four start-up runs and the
+   four counter runs free a core. The configurations now run side by side, so
+   the fine bank's own run costs no wall time.
+
+Transients slowed by the extracted array
+   With the fine bank extracted, an 8 ns cut of the band deck at slow spent
+   72.8 s in the transient against 20.8 s on the schematic. The extracted
+   array holds 6,644 coupling capacitors (7,155 in the first drawing) and 102
+   dummy units, which raise the circuit from 6,872 to 10,136 equations and the
+   matrix fill-in from 522 to 14,374 entries, so factoring took 27.4 s
+   against 1.7 s. KLU cut the same run to 44.4 s (18.3 s on the schematic),
+   so the band, counter and sequence decks use it. The start-up deck switches
+   to KLU after its noise analysis, because KLU breaks ``.noise``, and it alters
+   the noise source's gain in place, since a reset would drop the option. The
+   sequence run at tt took 21.8 CPU-minutes with KLU on the first drawing of
+   the array, against 17.5 on the schematic without it.
+
 Crossings of supply, temperature and process
 --------------------------------------------
 
