@@ -56,6 +56,7 @@ test: deps all
 
 signoff: deps all
 	signoff run signoff/dco.toml
+	signoff run signoff/fine_bank.toml
 
 # Run the block benches once at the supply, temperature and process crossings outside CI
 .PHONY: crossings

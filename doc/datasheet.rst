@@ -39,18 +39,18 @@ Frequency control
 
 The frequency is set by MSB, LSB and FINE together. The figures in this
 section come from the tuning, fine and settle benches of the CI run of commit
-e1ef76e, on the schematic with estimated wire loads. An MSB step is about 45
-MHz, an LSB step about 2.5 MHz on average and a fine step about 26 kHz at
-typical, so each bank's step lies within the range of the banks below it. The
-fine range is 255 steps, about 6.6 MHz at typical and 4.6 to 9.2 MHz over the
-capacitor corners.
+cef3eca, with the fine bank's extracted layout and the other blocks on their
+schematics with estimated wire loads. An MSB step is about 44 MHz, an LSB step
+at most 3.8 MHz and a fine step about 29 kHz at typical, so each bank's step
+lies within the range of the banks below it. The fine range is 255 steps,
+7.4 MHz at typical and 5.4 to 9.8 MHz over the capacitor corners.
 
 A fine unit couples a 1 x 1 um MIM from the tank to its own gate node, which
 is held near VDD by a 40 kohm resistor and carries a 53 fF shunt MIM. The
 gate's nfet has its source and drain on the bit's line. A line at 0 V inverts
 the channel and a line at VDD only depletes it, so the unit's capacitance, and
 the frequency, moves by one step. A line driver inside the IP drives each line.
-Bit 7 settles on the bank's capacitance with a time constant of about 1.4 ns
+Bit 7 settles on the bank's capacitance with a time constant of about 1.3 ns
 at typical (t99 over ln 100), within the 10 ns budget that 1 Mb/s direct modulation needs.
 
 Gain estimation
@@ -88,80 +88,113 @@ high after an estimation.
 Results
 -------
 
-All figures below come from the CI run of commit e1ef76e, simulated on the
-schematic with estimated wire loads at the corners tt (1.8 V, 27 C), slow (ss,
-1.7 V, 85 C, res and cap high), cold (ss, 1.7 V, -10 C, res and cap high) and
-fast (ff, 1.9 V, -10 C, res and cap low). No block is drawn yet, so none comes
-from an extracted layout, and the model's figures are not available yet.
+The figures below come from the CI run of commit cef3eca at the corners tt
+(1.8 V, 27 C), slow (ss, 1.7 V, 85 C, res and cap high), cold (ss, 1.7 V, -10
+C, res and cap high) and fast (ff, 1.9 V, -10 C, res and cap low). Where the
+last column says "extracted", the bench holds the fine bank's extracted layout
+and the other blocks' schematics with estimated wire loads. Where it says
+"schematic", no drawn block takes part. In that run the sequence bench was
+stopped by signoff's 30-minute limit on a run, so its figures are not given
+here, and the model's figures are not available yet.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 20 20 20
+   :widths: 36 18 18 16 12
 
    * - Figure
      - Worst
      - Where
      - Limit
+     - Netlist
    * - Frequency at the all-zero code
-     - 2.337 GHz
+     - 2.240 GHz
      - fast
      - 2.40 GHz max
+     - extracted
    * - Frequency at the all-ones code
-     - 2.775 GHz
+     - 2.619 GHz
      - slow
      - 2.48 GHz min
+     - extracted
    * - Fine step, smallest
-     - 18.1 kHz
+     - 21.1 kHz
      - fast
      - 10 kHz min
+     - extracted
    * - Fine step, largest
-     - 36.2 kHz
+     - 39.4 kHz
      - cold
      - 60 kHz max
+     - extracted
    * - Fine step over 30 mismatch samples
-     - 19.1 to 35.1 kHz
+     - 22.5 to 33.9 kHz
      - tt
      - 10 to 60 kHz
+     - extracted
    * - Largest LSB step over the fine range
-     - 0.67
+     - 0.57
      - fast
      - 1 max
+     - extracted
    * - Largest MSB step over LSB and fine
      - 0.58
      - fast
      - 1 max
+     - extracted
    * - Start-up to 80 % amplitude
-     - 56.5 ns
+     - 57.1 ns
      - slow
      - 200 ns max
+     - extracted
    * - DIV16 at the right rate after EN
-     - 60.0 ns
+     - 59.7 ns
      - slow
      - 200 ns max
+     - extracted
    * - Negative conductance over tank loss
-     - 2.24
+     - 2.13
      - slow, 30 samples
      - 2 min
+     - extracted
    * - Buffer bias loop phase margin
-     - 69.8 deg
+     - 67.1 deg
      - cold
      - 45 deg min
+     - schematic
    * - Counter against the model count
      - 0
      - every corner
      - 1 max
+     - extracted
    * - Supply power
-     - 3.52 mW
+     - 3.51 mW
      - tt
      - 5 mW max
-   * - Fine range in the estimation sequence
-     - 7.15 MHz
-     - tt
-     - 2.55 to 15.3
+     - extracted
    * - Bit 7 settling time constant
-     - 1.69 ns
+     - 1.78 ns
      - slow
      - 10 ns max
+     - extracted
+   * - DIV16 edges with no tank swing
+     - 0
+     - every corner
+     - 0 max
+     - schematic
+   * - DIV16 edges with no tank swing, 30 samples
+     - 7 (missed)
+     - cold, sample 21
+     - 0 max
+     - schematic
+
+Note that the divider is not held still over mismatch at cold. In one of 30
+samples DIV16 runs near 175 MHz with no tank swing, and such a rate gives
+counts inside the estimator's plausible range. The cause lies in the TSPC
+divider, whose stages leave a node held only by leakage when the clock is
+static. Until a keeper is added there, check that the oscillator runs before
+you trust GAIN_LOCK at cold. The two counts of a free-running divider differ by
+quantisation alone, so with T of at least 2^12 such a run mostly ends in
+EST_ERROR, but a DELTA_N of one count can still pass.
 
 Fine bank layout
 ----------------

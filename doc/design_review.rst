@@ -168,6 +168,12 @@ Changes to the architecture
 Review of the first cut
 -----------------------
 
+The first cut was read as a design review, and the crossings of supply,
+temperature and process that CI's corners leave out were run once outside CI
+(``make crossings``, on the schematic before the fine bank was drawn). No row
+was missed at a crossing, so the table below holds the review's findings and
+the failures met while the fine bank was drawn.
+
 .. list-table::
    :header-rows: 1
    :widths: 5 30 8 30 30
@@ -200,7 +206,7 @@ Review of the first cut
    * - D5
      - CI took 31.1 minutes, because the 17.5-minute sequence run was listed last and started 12 minutes in
      - medium
-     - The whole-circuit benches are listed first, and the two configurations run side by side
+     - The two configurations run side by side. Listing the whole-circuit benches first did not help, because signoff starts its runs in the order of the locked rows. With the extracted fine bank CI took 68.5 minutes, so the aim is missed and stands in the pending list
      - CI's wall time and each bench's CPU time, recorded in the README
    * - D6
      - Row C1 of this table carried stray text
