@@ -275,6 +275,11 @@ holds OUTP's wiring, which the layout keeps equal to OUTN's.
 Plots
 -----
 
+The two plots below come from the CI run of commit cef3eca at typical, with
+the fine bank extracted (``python3 tools/plots.py build/signoff/dco``). The
+first gives each of the 255 fine steps, and the second the tank swing and
+DIV16 after EN rises at 10 ns.
+
 .. image:: fine_steps.png
 
 .. image:: startup.png

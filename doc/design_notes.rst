@@ -445,7 +445,32 @@ corners count as closed, each block's short benches, and the band bench of the
 assembly, are run once at the crossings below. The configuration
 ``crossings/dco_crossings.toml`` sits outside ``signoff/``, so CI never runs
 it, and its rows hold each figure to the same limit as the matching row of
-``signoff/dco.toml``. You run it with ``make crossings``.
+``signoff/dco.toml``. You run it with ``make crossings``. The run recorded below was made before the fine
+bank was drawn, on its schematic with estimated wire loads. The configuration
+now simulates the drawn array, as CI does. On commit febda6e the benches that
+hold the fine bank and run in minutes were run again at the five crossings
+with ``signoff sim crossings/dco_crossings.toml BENCH --corner ...``, with the
+fine bank extracted and the other blocks on their schematics. Every row held.
+The start-up bench, which also holds the array, was not run again.
+
+=========  ==================  =============================  ================
+Bench      Figure              Worst on the drawn array       Limit
+=========  ==================  =============================  ================
+band       f_low_ghz           2.283 (ss_rc_low_cold)         at most 2.40
+band       f_high_ghz          2.582 (ff_rc_high_hot)         at least 2.48
+band       plate_peak_v        1.658 V (ss_rc_low_cold)       at most 1.95 V
+gm         ratio               2.21 (ff_rc_high_hot)          at least 2
+tuning     lsb_over_fine       0.574 (fast_hot_low_vdd)       at most 1
+tuning     msb_over_lsb        0.586 (ss_rc_low_hot)          at most 1
+fine       step_min_khz        20.6 (fast_hot_low_vdd)        at least 10
+fine       step_max_khz        39.4 (ff_rc_high_cold)         at most 60
+settle     tau_ns              1.87 ns (ff_rc_high_hot)       at most 10 ns
+=========  ==================  =============================  ================
+
+The drawn array lowers both band ends, so the all-zero code's margin at
+ss_rc_low_cold grew from 13 to 117 MHz, while the all-ones code's margin at
+ff_rc_high_hot fell from 253 to 102 MHz. The rest of this section gives the
+first run, on the schematic.
 
 ================  =======  ======  ======  ============
 Corner            Process  Supply  Temp.   Res and cap
