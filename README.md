@@ -39,7 +39,12 @@ because the model bench is not built, and nor are the flow rows.
 
 In that run the sequence bench was stopped by signoff's 30-minute limit on a
 run, so its three rows read "not measured" and the run's verdict was `SIGNOFF
-FAIL`. The long transients now have an hour (commit 9ef85ef). SEQUENCE_NOTE
+FAIL`. The long transients now have an hour (commit 9ef85ef). On a fresh clone of that
+commit, `signoff sim signoff/dco.toml sequence --corner tt` met all three
+sequence rows with the fine bank extracted: both counts equal the model's (15
+and 15, count error 0), GAIN_LOCK 1, and a fine range of 6.77 MHz inside 2.55
+to 15.3 MHz. That run took 31.7 CPU-minutes. The whole CI run was not repeated
+after that commit.
 The row divider_rest_mismatch is missed and stands in `signoff/pending`.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
@@ -106,7 +111,7 @@ configurations.
 | counter | 4 | 87.4 | 24.4 |
 | band | 4 | 66.2 | 17.7 |
 | fine (4 corners and 30 samples) | 34 | 62.7 | 2.7 |
-| sequence | 1 | 30.0 | 30.0 (stopped) |
+| sequence | 1 | 30.0 | 30.0 (stopped; 31.7 alone on 9ef85ef) |
 | settle | 4 | 17.8 | 4.7 |
 | gm (30 samples at slow) | 30 | 13.8 | 1.2 |
 | divider (4 corners, 60 samples and 4 at rest) | 68 | 8.1 | 0.2 |
@@ -128,7 +133,7 @@ On a fresh machine these two commands do all the set-up:
 
 | Command | What it does |
 |---|---|
-| `make run` | Installs the Python packages, netlists the schematics, builds the logic, draws the fine bank, and runs the whole circuit with its logic through one estimation at typical, printing its figures (about 25 minutes on one core) |
+| `make run` | Installs the Python packages, netlists the schematics, builds the logic, draws the fine bank, and runs the whole circuit with its logic through one estimation at typical, printing its figures (about 32 minutes on one core) |
 | `make test` | Installs the Python packages, builds everything, and runs the tests (`python3 -m pytest -q tests`) |
 
 `make signoff` runs every check of `signoff/dco.toml` and
