@@ -94,8 +94,9 @@ C, res and cap high) and fast (ff, 1.9 V, -10 C, res and cap low). Where the
 last column says "extracted", the bench holds the fine bank's extracted layout
 and the other blocks' schematics with estimated wire loads. Where it says
 "schematic", no drawn block takes part. In that run the sequence bench was
-stopped by signoff's 30-minute limit on a run, so its figures are not given
-here, and the model's figures are not available yet.
+stopped by signoff's 30-minute limit on a run. Its figures come from
+``signoff sim signoff/dco.toml sequence --corner tt`` on commit 9ef85ef, which
+gives that run an hour. The model's figures are not available yet.
 
 .. list-table::
    :header-rows: 1
@@ -170,6 +171,16 @@ here, and the model's figures are not available yet.
      - 3.51 mW
      - tt
      - 5 mW max
+     - extracted
+   * - Both counts of the sequence against the model
+     - 0 (15 and 15)
+     - tt, 9ef85ef
+     - 1 max
+     - extracted
+   * - Fine range in the estimation sequence
+     - 6.77 MHz
+     - tt, 9ef85ef
+     - 2.55 to 15.3 MHz
      - extracted
    * - Bit 7 settling time constant
      - 1.78 ns
