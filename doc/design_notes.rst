@@ -436,6 +436,14 @@ Transients slowed by the extracted array
    sequence run at tt took 21.8 CPU-minutes with KLU on the first drawing of
    the array, against 17.5 on the schematic without it.
 
+Sequence run stopped by the run time-out
+   In the CI run of commit cef3eca the sequence run was stopped by signoff's
+   default limit of 30 minutes on one run, so its rows were not measured. On
+   the final drawing of the array it needs 31.7 CPU-minutes alone, and more on
+   a machine that runs every bench. The sequence, counter, band and start-up
+   benches now set ``minutes = 60``, and the sequence run alone on commit
+   9ef85ef met all three of its rows.
+
 Crossings of supply, temperature and process
 --------------------------------------------
 
