@@ -48,8 +48,15 @@ layout-picture: build/layout/fine_bank.gds
 	$(PYTHON_EXE) tools/layout_png.py $< doc/fine_bank_layout.png
 
 # Run the whole circuit through one estimation at typical
+# The run is silent until its figures, so say first what it runs and how long it takes.
+SEQUENCE_RUN := build/signoff/dco.sim.sequence/spec/sequence/tt
+
 run: deps all
+	@echo "Running one estimation sequence (MASK_CYCLES = 4, FINE_IN = 128) on the whole circuit at typical:"
+	@echo "transistors with the extracted fine array, the logic in Icarus through d_cosim."
+	@echo "This takes about 35 minutes on one core, the fine array's extraction included, and prints nothing until its figures."
 	signoff sim signoff/dco.toml sequence --corner tt
+	python3 tools/run_summary.py $(SEQUENCE_RUN)/post.log --cycles 4
 
 test: deps all
 	python3 -m pytest -q tests

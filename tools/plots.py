@@ -14,19 +14,31 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from measure import banks, tables  # noqa: E402
 
 
-def fine_steps(run, target, label):
-    # Plot every fine step at typical
-    record = tables.read_record(os.path.join(run, "spec", "fine", "tt", "fine.dat"))
+def fine_record(run, folder):
+    record = tables.read_record(os.path.join(run, "spec", "fine", folder, "fine.dat"))
     capacitance = banks.by_code(record["code"], record["c_diff"], banks.FINE_CODES)
-    steps = banks.shift_hz(banks.steps(capacitance)) / 1e3
-    figure, axes = plt.subplots(figsize=(6, 3.2), dpi=100)
-    axes.plot(numpy.arange(255), steps, ".", markersize=3)
+    return banks.shift_hz(banks.steps(capacitance)) / 1e3
+
+
+def fine_steps(run, target, label):
+    # Plot the mismatch samples under the corners
+    figure, axes = plt.subplots(figsize=(6, 3.4), dpi=100)
+    codes = numpy.arange(banks.FINE_CODES - 1)
+    samples = sorted(name for name in os.listdir(os.path.join(run, "spec", "fine")) if "_sample_" in name)
+    for number, folder in enumerate(samples):
+        axes.plot(codes, fine_record(run, folder), ".", color="0.75", markersize=1.5,
+                  label=f"{len(samples)} mismatch samples at typical" if number == 0 else None)
+    for corner, colour, style in (("tt", "black", "."), ("slow", "tab:blue", "-"), ("cold", "tab:green", "."), ("fast", "tab:red", ".")):
+        axes.plot(codes, fine_record(run, corner), style, color=colour, markersize=2.5, linewidth=0.8, label=corner)
+
+    # Mark the limits
     axes.axhline(10, color="grey", linestyle="--", linewidth=0.8)
     axes.axhline(60, color="grey", linestyle="--", linewidth=0.8)
     axes.set_xlabel("lower code of the step")
     axes.set_ylabel("fine step (kHz)")
-    axes.set_title(f"Fine steps at typical, {label}", fontsize=9)
+    axes.set_title(f"Fine steps, extracted array, {label}", fontsize=9)
     axes.set_ylim(0, 70)
+    axes.legend(fontsize=7, ncol=3, loc="upper center", markerscale=3)
     figure.tight_layout()
     figure.savefig(target)
     print(f"wrote {target}")
