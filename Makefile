@@ -5,7 +5,7 @@ SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/netlist/%.spice,$(SCHEMATICS))
 RTL := rtl/mask_gen.sv rtl/counter.sv rtl/estimator.sv rtl/dco_logic.sv
 
-.PHONY: all deps netlist cosim layout layout-picture run test signoff clean
+.PHONY: all deps netlist cosim layout layout-picture flow run test signoff clean
 
 all: netlist cosim layout
 
@@ -46,6 +46,10 @@ build/layout/fine_bank.gds: layout/fine_bank.tcl
 # Picture of the drawn array for the datasheet, with KLayout's Python module
 layout-picture: build/layout/fine_bank.gds
 	$(PYTHON_EXE) tools/layout_png.py $< doc/fine_bank_layout.png
+
+# Place and route the logic with the stock OpenROAD flow at slow and fast
+flow:
+	flow/run_flow.sh
 
 # Run the whole circuit through one estimation at typical
 run: deps all
