@@ -15,7 +15,7 @@ SOURCES = [
     "rtl/estimator.sv",
     "rtl/dco_logic.sv",
 ]
-CASES = 25
+CASES = 29
 
 
 def run_bench(folder):

@@ -283,6 +283,22 @@ module tb_dco_logic;
         end_case();
     endtask
 
+    // Run one estimation whose counts must land on set values next to a count bound
+    task automatic estimate_at_bound(input string name, input int length, input real period_max,
+                                     input real period_min, input bit want_lock, input int want_max,
+                                     input int want_min);
+        bit finished;
+        begin_case(name);
+        high_period = period_max;
+        low_period = period_min;
+        run_sequence(length, 4, 0, finished);
+        check(finished, "the sequence did not finish");
+        check_sequence(length, want_lock);
+        check(samples.size() == 2 && samples[0] == want_max && samples[1] == want_min,
+              $sformatf("counts are not %0d and %0d, so the bound is not tested", want_max, want_min));
+        end_case();
+    endtask
+
     // Divided-clock periods in ns
     localparam real P120 = 25.0 / 3.0;
     localparam real P125 = 8.0;
@@ -398,6 +414,13 @@ module tb_dco_logic;
         estimate("t32768_max_below_min", 32768, P125, P126, 0, -1);
         estimate("t32768_max_equal_min", 32768, P125, P125, 0, 0);
         estimate("t32768_max_above_min", 32768, P126, P125, 1, 1);
+
+        // Counts on and just past the bounds of T * [1.9, 3.0] GHz / 640 MHz
+        // Each period fits a whole number of cycles into the mask, so the count does not depend on the divider's phase.
+        estimate_at_bound("count_at_ceiling_t16", 16, 400.0 / 75.0, 400.0 / 70.0, 1, 75, 70);
+        estimate_at_bound("count_above_ceiling_t16", 16, 400.0 / 76.0, 400.0 / 70.0, 0, 76, 70);
+        estimate_at_bound("count_at_floor_t32", 32, 8.0, 800.0 / 95.0, 1, 100, 95);
+        estimate_at_bound("count_below_floor_t32", 32, 8.0, 800.0 / 94.0, 0, 100, 94);
 
         // Illegal mask lengths
         begin_case("length_0");

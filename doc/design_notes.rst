@@ -444,6 +444,38 @@ Sequence run stopped by the run time-out
    benches now set ``minutes = 60``, and the sequence run alone on commit
    9ef85ef met all three of its rows.
 
+Counter too slow for DIV16 at slow
+   The first run of the stock flow (``flow/run_flow.sh``) on dco_logic ended
+   with a setup slack of -1.10 ns at the slow corner (ss_100C_1v60) and five
+   failing endpoints, all in the 17-bit counter. The platform's adder map had
+   built the increment from a chain of 16 sky130_fd_sc_hd__ha_4 carries at
+   0.29 ns each, which the flow's repair cannot restructure. With
+   ``ADDER_MAP_FILE`` left empty, abc maps the adders against the DIV16 period
+   of 5.333 ns, and the same run met setup with 0.69 ns and hold with 0.17 ns.
+   The synthesised area grew from 10,184 to 11,512 um2.
+
+Per-corner slack in the flow
+   The flow's own worst slack merges its slow and fast corners. A report of
+   each corner written with ``report_worst_slack -corner`` stopped the final
+   report with STA-0562, because the OpenSTA in this OpenROAD (26Q2) selects
+   corners as scenes. The hook ``flow/corner_slack.tcl`` therefore writes
+   ``report_checks -scenes CORNER -format slack_only`` for setup and hold, and
+   ``measure/flow.py`` takes the worst path group of each. Its worst agreed
+   with the flow's metrics (0.6898 ns setup, 0.1669 ns hold). The antenna
+   report of the detailed router is an empty file when it finds nothing, so
+   the antenna count is read from the route step's metrics instead.
+
+Count ceiling not covered by the logic bench
+   No case of the logic testbench gave a count on or near either bound of
+   T x [1.9, 3.0] GHz / 640 MHz, so the ceiling compared with ``>=`` in place
+   of ``>`` passed all 25 cases. Four cases now put a count exactly on each
+   bound and one count past it (T = 16 with N_max of 75 and 76, T = 32 with
+   N_min of 95 and 94). Each DIV16 period fits a whole number of cycles into
+   the mask, so the count does not depend on the divider's phase, and the
+   three start delays that were tried (0.3, 2.9 and 4.45 ns) gave the same
+   counts. Each case also checks that its counts are the intended ones. The
+   slip is the planted fault ``count_ceiling_inclusive``.
+
 Crossings of supply, temperature and process
 --------------------------------------------
 

@@ -223,3 +223,51 @@ the failures met while the fine bank was drawn.
      - medium
      - KLU in the whole-circuit transients, and in the start-up transient after its .noise
      - CI's wall time and each bench's CPU time, recorded in the README
+
+Logic through the stock flow
+----------------------------
+
+The logic is placed and routed by the kit's stock OpenROAD flow (``make
+flow``, sky130hd) and timed at its slow (ss_100C_1v60) and fast
+(ff_n40C_1v95) Liberty corners with a 5 % derate, REF at 40 MHz and DIV16 at
+3.0 GHz / 16. The rows below cover its constraints.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - Timed as ordinary REF-to-DIV16 paths, the CNT_MASK and counter-clear crossings give false setup and recovery misses, while a clock group would also hide any new crossing
+     - medium
+     - False paths from REF only to the D pin of the mask synchroniser's first stage and to the clear pins of the release synchroniser
+     - Rows flow_setup and flow_hold (0.69 ns setup at slow, 0.17 ns hold at fast)
+   * - E2
+     - COUNT and OVERFLOW reach the REF domain with no synchroniser, and a full false path would leave them unbounded
+     - medium
+     - A maximum delay of one REF period from DIV16 to REF without clock latency and no hold check, because the estimator reads the count three REF cycles after the mask closes
+     - Row flow_setup (16.9 ns of slack on that group at slow)
+   * - E3
+     - Timed at the nominal 2.44 GHz / 16, the counter's carry could miss at the fastest tank that still passes the count check
+     - high
+     - DIV16 timed at 3.0 GHz / 16 (5.333 ns), the highest rate that the count range accepts. The ripple-carry adder map missed it by 1.10 ns at slow and is not used
+     - Row flow_setup
+   * - E4
+     - The flow repairs a single corner unless told otherwise, and its merged worst slack does not name the corner
+     - medium
+     - CORNERS = slow fast with a hold margin of 0.1 ns, and a report of each corner's setup and hold slack after the final report, from which the bench takes the worst
+     - Rows flow_setup and flow_hold, and the tests of ``measure/flow.py``
+   * - E5
+     - FINE<7:0> is timed without the boundary buffers that it drives
+     - low
+     - Each FINE port is loaded with 2.26 fF, the largest input capacitance of sky130_fd_sc_hd__buf_1 at either corner, and every input is driven by that cell
+     - Row flow_setup (13.8 ns of slack on the REF group at slow, through FINE_IN to FINE)
+   * - E6
+     - No case of the logic testbench put a count on a plausibility bound, so a ceiling compared with >= passed it
+     - medium
+     - Cases with counts on and just past each bound, at T = 16 and T = 32
+     - Row logic_bench and the planted fault count_ceiling_inclusive
