@@ -448,8 +448,9 @@ Counter too slow for DIV16 at slow
    The first run of the stock flow (``flow/run_flow.sh``) on dco_logic ended
    with a setup slack of -1.10 ns at the slow corner (ss_100C_1v60) and five
    failing endpoints, all in the 17-bit counter. The platform's adder map had
-   built the increment from a chain of 16 sky130_fd_sc_hd__ha_4 carries at
-   0.29 ns each, which the flow's repair cannot restructure. With
+   built the increment as a ripple chain of half adders, whose 15 carries
+   took about 0.29 ns each even after resizing to sky130_fd_sc_hd__ha_4, and
+   the flow's repair cannot restructure a chain. With
    ``ADDER_MAP_FILE`` left empty, abc maps the adders against the DIV16 period
    of 5.333 ns, and the same run met setup with 0.69 ns and hold with 0.17 ns.
    The synthesised area grew from 10,184 to 11,512 um2.

@@ -11,10 +11,16 @@ work="$PWD/build/flow"
 rm -rf "$work"
 mkdir -p "$work"
 
+# Run the kit's DRC deck from a copy on one thread
+# The stock deck asks KLayout for four threads, more than the flow's share of CI's cores.
+drc_deck="$work/sky130hd_one_thread.lydrc"
+sed 's/^threads([0-9]*)/threads(1)/' "$FLOW_HOME/platforms/sky130hd/drc/sky130hd.lydrc" > "$drc_deck"
+grep -q '^threads(1)$' "$drc_deck" || { echo "flow: the DRC deck sets no thread count to replace"; exit 1; }
+
 # Run one make target of the flow with at most two threads, since CI runs it beside the ngspice benches
 flow_make() {
     make -C "$FLOW_HOME" DESIGN_CONFIG="$PWD/flow/config.mk" WORK_HOME="$work" \
-        FLOW_VARIANT=dco NUM_CORES=2 "$1" > "$work/$1.log" 2>&1 \
+        FLOW_VARIANT=dco NUM_CORES=2 KLAYOUT_DRC_FILE="$drc_deck" "$1" > "$work/$1.log" 2>&1 \
         || { tail -n 40 "$work/$1.log"; echo "flow: make $1 failed, see build/flow/$1.log"; return 1; }
 }
 
