@@ -255,7 +255,7 @@ module tb_dco_logic;
             n_max = samples[0];
             n_min = samples[1];
             judged_error = expect_error(length, n_max, n_min, overflow_samples[0], overflow_samples[1]);
-            $display("  T=%0d N_max=%0d N_min=%0d DELTA_N=%0d GAIN_LOCK=%b EST_ERROR=%b",
+            $display("  T %0d: N_max %0d, N_min %0d, DELTA_N %0d, GAIN_LOCK %b, EST_ERROR %b",
                      length, n_max, n_min, $signed(delta_n), gain_lock, est_error);
             check($signed(delta_n) == n_max - n_min, "DELTA_N is not N_max - N_min");
             check(est_error == judged_error, "EST_ERROR disagrees with the rules");
@@ -471,7 +471,7 @@ module tb_dco_logic;
             check(mask_lengths[0] < 64 && mask_lengths[1] == 64 && mask_lengths[2] == 64, "wrong mask lengths");
             check(samples.size() == 3, "wrong number of counts");
             if (samples.size() == 3) begin
-                $display("  T=64 N_max=%0d N_min=%0d DELTA_N=%0d", samples[1], samples[2], $signed(delta_n));
+                $display("  T 64: N_max %0d, N_min %0d, DELTA_N %0d", samples[1], samples[2], $signed(delta_n));
                 check($signed(delta_n) == samples[1] - samples[2], "DELTA_N is not from the restarted masks");
             end
         end
