@@ -1,0 +1,275 @@
+# Model bench
+
+import math
+import os
+import resource
+import subprocess
+import sys
+import time
+
+import numpy
+
+from measure import frequency as crossings
+from measure import tables
+from model import decks, estimate, leeson
+from model.tank import FINE_CODES, LSB_CODES, MSB_CODES, Bank, Code, Core, Tank, read_coil
+
+COIL = os.path.join(decks.ROOT, "spice", "coil.spice")
+
+CALIBRATION = Code(8, 16, 128)
+COMPARED = [Code(0, 0, 0), Code(3, 20, 64), Code(10, 8, 192), Code(13, 24, 32), Code(15, 31, 255)]
+
+# Kicked transient and its measuring window
+STOP = 20e-9
+MEASURE = 8e-9
+STEP = 5e-12
+
+# Core drive, from below the all-zero code's swing to above the all-ones code's
+CORE_AMPLITUDES = [round(0.4 + 0.1 * index, 2) for index in range(15)]
+CORE_FREQUENCY = 2.44e9
+CORE_PERIODS = 30
+CORE_SETTLE = 22
+CORE_STEP = 2e-12
+
+OFFSET = 1e6
+OFFSETS = [1e4, 2e4, 5e4, 1e5, 2e5, 5e5, 1e6, 2e6, 5e6, 1e7]
+NOISE_SPAN = 0.1
+NOISE_POINTS = 41
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def say(text):
+    print(f"model: {text}", file=sys.stderr, flush=True)
+
+
+def environment():
+    names = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_TEMP", "SIGNOFF_VDD", "PDK_ROOT"]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise BenchError(f"missing environment: {', '.join(missing)}")
+    return {name: os.environ[name] for name in names}
+
+
+def simulate(folder, name, text):
+    # Run one deck in the bench's folder and refuse any ngspice error
+    deck = os.path.join(folder, f"{name}.sp")
+    log = os.path.join(folder, f"{name}.log")
+    with open(deck, "w") as handle:
+        handle.write(text)
+    say(f"running {name}.sp")
+    started = time.monotonic()
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
+    with open(log) as handle:
+        errors = [line.strip() for line in handle if line.lower().lstrip().startswith("error") or "aborted" in line.lower()]
+    if result.returncode != 0 or errors:
+        detail = errors[0] if errors else f"exit status {result.returncode}"
+        raise BenchError(f"{name}.sp failed: {detail} (see {log})")
+    say(f"{name}.sp done in {time.monotonic() - started:.0f} s")
+
+
+def read_banks(path):
+    record = tables.read_record(path)
+    tables.require(record, ["code", "frequency_hz", "msb_f", "msb_s", "lsb_f", "lsb_s"], path)
+    msb, lsb = Bank("MSB bank", MSB_CODES), Bank("LSB bank", LSB_CODES)
+    rows = zip(record["code"], record["frequency_hz"], record["msb_f"], record["msb_s"], record["lsb_f"], record["lsb_s"])
+    for code, frequency, msb_f, msb_s, lsb_f, lsb_s in rows:
+        if code < MSB_CODES:
+            msb.add(code, frequency, msb_f, msb_s)
+        lsb.add(code, frequency, lsb_f, lsb_s)
+    for bank in (msb, lsb):
+        if len(bank.points) != bank.size:
+            raise tables.TableError(f"{path}: {bank.name} has {len(bank.points)} of {bank.size} codes")
+    return msb, lsb
+
+
+def read_fine(path, codes):
+    record = tables.read_record(path)
+    tables.require(record, ["code", "frequency_hz", "fine_f", "fine_s"], path)
+    fine = Bank("fine bank", FINE_CODES)
+    for code, frequency, fine_f, fine_s in zip(record["code"], record["frequency_hz"], record["fine_f"], record["fine_s"]):
+        fine.add(code, frequency, fine_f, fine_s)
+    missing = sorted(set(codes) - set(fine.points))
+    if missing:
+        raise tables.TableError(f"{path}: fine code {missing[0]} missing")
+    return fine
+
+
+def oscillator_figures(table, start, stop):
+    # Frequency and peak amplitude over the measuring window
+    inside = (table["time"] >= start) & (table["time"] <= stop)
+    if inside.sum() < 2:
+        raise tables.TableError(f"no samples from {start * 1e9:g} to {stop * 1e9:g} ns")
+    tank = table["tank"][inside]
+    return {
+        "frequency": crossings.frequency(table["time"], table["tank"], start, stop),
+        "amplitude": (tank.max() - tank.min()) / 2,
+    }
+
+
+def read_sweep(path, start, stop):
+    table = tables.read_waveforms(path, ["tank"])
+    if table["time"][-1] < stop * (1 - 1e-6):
+        raise tables.TableError(f"{path}: transient ends at {table['time'][-1] * 1e9:g} ns, before {stop * 1e9:g} ns")
+    return oscillator_figures(table, start, stop)
+
+
+def describing_function(time, current, amplitude, frequency, start):
+    # Fundamental of the core's current against the drive A sin(wt), over whole periods
+    period = 1 / frequency
+    periods = math.floor((time[-1] - start) / period + 1e-6)
+    if periods < 2:
+        raise tables.TableError(f"fewer than two drive periods after {start * 1e9:g} ns")
+    inside = (time >= start - 1e-15) & (time <= start + periods * period + 1e-15)
+    time, current = time[inside], current[inside]
+    omega = 2 * math.pi * frequency
+    span = time[-1] - time[0]
+    in_phase = 2 * numpy.trapezoid(current * numpy.sin(omega * time), time) / span
+    quadrature = 2 * numpy.trapezoid(current * numpy.cos(omega * time), time) / span
+    return in_phase / amplitude, quadrature / (omega * amplitude)
+
+
+def read_core(path, amplitudes, frequency, start):
+    names = [f"current{index}" for index in range(len(amplitudes))]
+    table = tables.read_waveforms(path, names)
+    points = [describing_function(table["time"], table[name], amplitude, frequency, start) for name, amplitude in zip(names, amplitudes)]
+    return Core(amplitudes, [point[0] for point in points], [point[1] for point in points])
+
+
+def read_columns(path, names):
+    with open(path) as handle:
+        rows = [line.split() for line in handle if line.strip()]
+    if not rows or rows[0] != names:
+        raise tables.TableError(f"{path}: header is not {' '.join(names)}")
+    try:
+        data = numpy.array([[float(field) for field in row] for row in rows[1:]])
+    except ValueError:
+        raise tables.TableError(f"{path}: not a number") from None
+    if data.ndim != 2 or data.shape[0] < 2 or data.shape[1] != len(names) or not numpy.all(numpy.isfinite(data)):
+        raise tables.TableError(f"{path}: too few rows or bad values")
+    return {name: data[:, index] for index, name in enumerate(names)}
+
+
+def at_frequency(table, name, frequency):
+    axis = table["frequency"]
+    if not axis[0] <= frequency <= axis[-1]:
+        raise tables.TableError(f"{frequency / 1e9:.4f} GHz outside the swept {axis[0] / 1e9:.3f} to {axis[-1] / 1e9:.3f} GHz")
+    return float(numpy.interp(frequency, axis, table[name]))
+
+
+def amplitude_at(figures, frequency):
+    # Interpolate the transient's amplitude over frequency between its codes
+    ordered = sorted((figure["frequency"], figure["amplitude"]) for figure in figures)
+    return float(numpy.interp(frequency, [point[0] for point in ordered], [point[1] for point in ordered]))
+
+
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def run():
+    env = environment()
+    folder = env["SIGNOFF_DIR"]
+    temperature = float(env["SIGNOFF_TEMP"])
+    supply = float(env["SIGNOFF_VDD"])
+    inductance, loss = read_coil(COIL)
+
+    # Prepare the folder
+    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
+        handle.write(decks.SPICEINIT)
+    cell = os.path.join(folder, "boundary_cell.spice")
+    with open(cell, "w") as handle:
+        handle.write(decks.boundary_cell(env["PDK_ROOT"]))
+    header, netlist = env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"]
+
+    # Sweep the banks
+    fine_codes = {0, estimate.FINE_MID, FINE_CODES - 1, CALIBRATION.fine} | {code.fine for code in COMPARED}
+    simulate(folder, "banks", decks.banks_deck(header, netlist))
+    msb, lsb = read_banks(os.path.join(folder, "banks.dat"))
+    simulate(folder, "fine", decks.fine_deck(header, netlist, fine_codes))
+    fine = read_fine(os.path.join(folder, "fine.dat"), fine_codes)
+
+    # Drive the core alone over its swing
+    simulate(folder, "core", decks.core_deck(header, netlist, CORE_AMPLITUDES, CORE_FREQUENCY, CORE_PERIODS, CORE_STEP))
+    core = read_core(os.path.join(folder, "core.txt"), CORE_AMPLITUDES, CORE_FREQUENCY, CORE_SETTLE / CORE_FREQUENCY)
+    tank = Tank(inductance, loss, msb, lsb, fine, core)
+
+    # Run the calibration and comparison codes
+    codes = [CALIBRATION] + COMPARED
+    simulate(folder, "sweep", decks.sweep_deck(header, netlist, cell, codes, supply, STOP, STEP))
+    measured = [read_sweep(os.path.join(folder, f"sweep{index}.txt"), STOP - MEASURE, STOP) for index in range(len(codes))]
+
+    # Calibrate the fixed part and compare
+    fixed = tank.calibrate(CALIBRATION, measured[0]["frequency"], measured[0]["amplitude"])
+    say(
+        f"fixed part {fixed * 1e15:.2f} fF and {tank.fixed_conductance * 1e3:.3f} mS at "
+        f"{measured[0]['frequency'] / 1e9:.5f} GHz, {measured[0]['amplitude']:.3f} V"
+    )
+    errors = []
+    for code, figure in zip(COMPARED, measured[1:]):
+        model = tank.frequency(code, figure["frequency"])
+        errors.append(100 * (model - figure["frequency"]) / figure["frequency"])
+        say(
+            f"code {tuple(code)}: transistors {figure['frequency'] / 1e9:.5f} GHz and {figure['amplitude']:.3f} V, "
+            f"model {model / 1e9:.5f} GHz and {tank.amplitude(code, model):.3f} V, error {errors[-1]:+.3f} %"
+        )
+
+    # Estimate the step at the estimation code
+    code, centre = estimate.estimation_code(tank)
+    f_low = tank.frequency(code._replace(fine=0), centre)
+    f_high = tank.frequency(code._replace(fine=FINE_CODES - 1), centre)
+    step = estimate.step_error(f_low, f_high)
+    say(f"estimation code {tuple(code)} at {centre / 1e9:.5f} GHz")
+
+    # Noise and loss of core and tank at the estimation code
+    start, stop = centre * (1 - NOISE_SPAN), centre * (1 + NOISE_SPAN)
+    simulate(folder, "noise", decks.noise_deck(header, netlist, cell, code, start, stop, NOISE_POINTS))
+    loaded = read_columns(os.path.join(folder, "tank.txt"), ["frequency", "g_tank"])
+    noise = read_columns(os.path.join(folder, "noise.txt"), ["frequency", "input_noise"])
+    conductance = at_frequency(loaded, "g_tank", centre)
+    density = at_frequency(noise, "input_noise", centre)
+    amplitude = amplitude_at(measured, centre)
+    factor = leeson.noise_factor(density, conductance, temperature)
+    q = leeson.loaded_q(centre, tank.capacitance(code, centre), conductance)
+    power = leeson.signal_power(amplitude, conductance)
+    curve = [(offset, leeson.phase_noise_dbc(offset, centre, q, factor, power, temperature)) for offset in OFFSETS]
+    with open(os.path.join(folder, "phase_noise.txt"), "w") as handle:
+        handle.write("offset_hz phase_noise_dbc_hz\n")
+        for offset, value in curve:
+            handle.write(f"{offset:.6g} {value:.3f}\n")
+
+    return {
+        "step_error_pct": abs(step["error_pct"]),
+        "freq_error_pct": max(abs(error) for error in errors),
+        "phase_noise_dbc": leeson.phase_noise_dbc(OFFSET, centre, q, factor, power, temperature),
+        "fixed_ff": fixed * 1e15,
+        "fixed_ms": tank.fixed_conductance * 1e3,
+        "estimation_msb": code.msb,
+        "estimation_lsb": code.lsb,
+        "estimation_ghz": centre / 1e9,
+        "true_step_khz": step["true_step_hz"] / 1e3,
+        "estimated_step_khz": step["estimated_step_hz"] / 1e3,
+        "delta_n": step["delta_n"],
+        "noise_factor": factor,
+        "loaded_q": q,
+        "signal_power_mw": power * 1e3,
+        "amplitude_v": amplitude,
+        "cpu_minutes": cpu_seconds() / 60,
+    }
+
+
+def main():
+    try:
+        figures = run()
+    except (BenchError, OSError, ValueError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        sys.exit(1)
+    tables.print_figures(figures)
+
+
+if __name__ == "__main__":
+    main()

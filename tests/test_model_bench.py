@@ -1,0 +1,162 @@
+# Model bench readers
+
+import math
+import os
+import subprocess
+import sys
+
+import numpy
+import pytest
+
+from measure import tables
+from model import bench
+from model.tank import Code
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+
+def write_banks(path, skip=None):
+    with open(path, "w") as handle:
+        for code in range(32):
+            if code == skip:
+                continue
+            for frequency in (2.0e9, 3.0e9):
+                handle.write(f"code = {code}\nfrequency_hz = {frequency:g}\n")
+                handle.write(f"msb_f = {600e-15 - 40e-15 * (code % 16):g}\nmsb_s = 1e-4\n")
+                handle.write(f"lsb_f = {80e-15 - 2e-15 * code:g}\nlsb_s = 2e-5\n")
+
+
+def test_banks_are_read_by_code(tmp_path):
+    path = tmp_path / "banks.dat"
+    write_banks(path)
+    msb, lsb = bench.read_banks(str(path))
+    assert msb.capacitance(15, 2.5e9) == pytest.approx(0.0, abs=1e-18)
+    assert msb.capacitance(3, 2.5e9) == pytest.approx(480e-15, rel=1e-9)
+    assert lsb.capacitance(31, 2.5e9) == pytest.approx(18e-15, rel=1e-9)
+    assert msb.conductance(7, 2.5e9) == pytest.approx(1e-4, rel=1e-9)
+
+
+def test_missing_bank_code_fails(tmp_path):
+    path = tmp_path / "banks.dat"
+    write_banks(path, skip=20)
+    with pytest.raises(ValueError):
+        bench.read_banks(str(path))
+
+
+def test_garbled_fine_sweep_fails(tmp_path):
+    path = tmp_path / "fine.dat"
+    good = "code = 0\nfrequency_hz = 2.4e9\nfine_f = 4.4e-13\nfine_s = 1e-5\n"
+    path.write_text(good)
+    fine = bench.read_fine(str(path), {0})
+    assert fine.capacitance(0, 2.4e9) == pytest.approx(4.4e-13, rel=1e-12)
+    path.write_text(good + "code = 255\nfrequency_hz = 2.4e9\nfine_f = nan\nfine_s = 1e-5\n")
+    with pytest.raises(ValueError):
+        bench.read_fine(str(path), {0, 255})
+    path.write_text(good)
+    with pytest.raises(ValueError):
+        bench.read_fine(str(path), {0, 255})
+
+
+def sine_table(path, frequency, amplitude, stop=20e-9, step=5e-12, name="tank"):
+    time = numpy.arange(0.0, stop + step / 2, step)
+    tank = amplitude * numpy.sin(2 * math.pi * frequency * time + 0.3)
+    with open(path, "w") as handle:
+        handle.write(f"time {name}\n")
+        for row in zip(time, tank):
+            handle.write(" ".join(f"{value:.15e}" for value in row) + "\n")
+
+
+@pytest.mark.parametrize("frequency, amplitude", [(2.1e9, 0.9), (2.7e9, 1.2)])
+def test_oscillator_by_hand(tmp_path, frequency, amplitude):
+    path = tmp_path / "sweep0.txt"
+    sine_table(path, frequency, amplitude)
+    figures = bench.read_sweep(str(path), 12e-9, 20e-9)
+    print(f"{figures['frequency'] / 1e9:.6f} GHz, {figures['amplitude']:.4f} V")
+    assert figures["frequency"] == pytest.approx(frequency, rel=1e-5)
+    assert figures["amplitude"] == pytest.approx(amplitude, rel=2e-3)
+
+
+def test_short_or_unnamed_sweep_fails(tmp_path):
+    path = tmp_path / "sweep0.txt"
+    sine_table(path, 2.1e9, 0.9, stop=15e-9)
+    with pytest.raises(ValueError):
+        bench.read_sweep(str(path), 12e-9, 20e-9)
+    sine_table(path, 2.1e9, 0.9, name="outp")
+    with pytest.raises(ValueError):
+        bench.read_sweep(str(path), 12e-9, 20e-9)
+
+
+def test_columns_and_interpolation(tmp_path):
+    path = tmp_path / "tank.txt"
+    path.write_text("frequency g_tank\n2.0e9 2.0e-3\n3.0e9 1.0e-3\n")
+    table = bench.read_columns(str(path), ["frequency", "g_tank"])
+    assert bench.at_frequency(table, "g_tank", 2.25e9) == pytest.approx(1.75e-3, rel=1e-12)
+    with pytest.raises(ValueError):
+        bench.at_frequency(table, "g_tank", 3.5e9)
+    with pytest.raises(ValueError):
+        bench.read_columns(str(path), ["frequency", "input_noise"])
+    path.write_text("frequency g_tank\n2.0e9 2.0e-3\n3.0e9 abc\n")
+    with pytest.raises(ValueError):
+        bench.read_columns(str(path), ["frequency", "g_tank"])
+
+
+def test_describing_function_of_a_known_load():
+    # -2 mS in parallel with 200 fF, driven by 1.2 sin(wt) at 2.44 GHz
+    frequency, amplitude = 2.44e9, 1.2
+    time = numpy.arange(0.0, 30 / frequency, 1e-12)
+    omega = 2 * math.pi * frequency
+    current = -2e-3 * amplitude * numpy.sin(omega * time) + 200e-15 * amplitude * omega * numpy.cos(omega * time)
+    conductance, capacitance = bench.describing_function(time, current, amplitude, frequency, 22 / frequency)
+    print(f"{conductance * 1e3:.4f} mS, {capacitance * 1e15:.3f} fF")
+    assert conductance == pytest.approx(-2e-3, rel=1e-3)
+    assert capacitance == pytest.approx(200e-15, rel=1e-3)
+    with pytest.raises(ValueError):
+        bench.describing_function(time, current, amplitude, frequency, 29.5 / frequency)
+
+
+def test_core_table_is_read(tmp_path):
+    frequency = 2.44e9
+    time = numpy.arange(0.0, 30 / frequency, 1e-12)
+    omega = 2 * math.pi * frequency
+    amplitudes = [0.8, 1.2]
+    path = tmp_path / "core.txt"
+    with open(path, "w") as handle:
+        handle.write("time current0 current1\n")
+        for moment in time:
+            values = [amplitude * (-conductance * math.sin(omega * moment) + 220e-15 * omega * math.cos(omega * moment))
+                      for amplitude, conductance in zip(amplitudes, [3e-3, 1.5e-3])]
+            handle.write(f"{moment:.15e} {values[0]:.15e} {values[1]:.15e}\n")
+    core = bench.read_core(str(path), amplitudes, frequency, 22 / frequency)
+    assert core.conductance(1.0) == pytest.approx(-2.25e-3, rel=1e-3)
+    assert core.amplitude(-2.25e-3) == pytest.approx(1.0, rel=1e-3)
+    assert core.capacitance(0.8) == pytest.approx(220e-15, rel=1e-3)
+
+
+def test_amplitude_between_codes():
+    figures = [{"frequency": 2.6e9, "amplitude": 1.2}, {"frequency": 2.2e9, "amplitude": 1.0}]
+    assert bench.amplitude_at(figures, 2.5e9) == pytest.approx(1.15, rel=1e-12)
+
+
+def test_calibration_code_is_not_compared():
+    assert bench.CALIBRATION not in bench.COMPARED
+    assert Code(0, 0, 0) in bench.COMPARED and Code(15, 31, 255) in bench.COMPARED
+    assert len(set(bench.COMPARED)) == 5
+
+
+def test_bench_without_signoff_fails():
+    environment = {name: value for name, value in os.environ.items() if not name.startswith("SIGNOFF_")}
+    result = subprocess.run(
+        [sys.executable, "-m", "model.bench"], cwd=ROOT, env=environment, capture_output=True, text=True
+    )
+    print(result.stderr.strip())
+    assert result.returncode != 0
+    assert "step_error_pct" not in result.stdout
+
+
+def test_failing_deck_stops_the_bench(tmp_path):
+    with pytest.raises(bench.BenchError):
+        bench.simulate(str(tmp_path), "broken", "Broken deck\nr1 a 0 1k\nxbad a 0 no_such_cell\n.end\n")
+
+
+def test_tables_error_is_a_value_error():
+    assert issubclass(tables.TableError, ValueError)
