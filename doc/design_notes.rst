@@ -444,6 +444,102 @@ Sequence run stopped by the run time-out
    benches now set ``minutes = 60``, and the sequence run alone on commit
    9ef85ef met all three of its rows.
 
+Tank model
+----------
+
+The model bench (``python3 -m model.bench``) predicts the frequency of any code
+from small-signal runs and one calibration transient, and compares it with the
+transistors at five codes. The frequency is the zero of the tank's
+susceptance,
+
+.. math::
+
+   \omega^2 = \frac{1}{L C} - \left(\frac{R}{L}\right)^2
+
+with L and its series loss R read from ``spice/coil.spice`` (4.0 nH, 6.13
+ohm). C is the sum of the banks' capacitance at the code, from AC runs of the
+MSB, LSB and extracted fine banks, the core's large-signal capacitance at the
+code's swing, and a fixed part. The swing is the one at which the core's
+large-signal conductance cancels the loss of the banks, the coil and the fixed
+part. The core's capacitance and conductance come from a run of dco_core
+alone, driven by a differential sine of 0.4 to 1.8 V peak at 2.44 GHz, with its
+common mode floating on 2 pF so that it settles where the core's currents
+balance. The fixed capacitance and conductance are calibrated from one kicked
+transient at MSB 8, LSB 16, FINE 128.
+
+The transistors run at five other codes, listed below with their frequencies
+at tt. Each code starts from its own operating point with a 2 mA kick, and its
+frequency is read from the rising zero crossings of OUTP - OUTN between 12 and
+20 ns, with a 5 ps step. The six transients run in one ngspice session, so the
+netlist is read once.
+
+=================  =================  ==============  ==========
+MSB, LSB, FINE     Transistors (GHz)  Model (GHz)     Error (%)
+=================  =================  ==============  ==========
+0, 0, 0            2.10551            2.09963         -0.279
+3, 20, 64          2.22764            2.22365         -0.179
+8, 16, 128         2.39302            calibration
+10, 8, 192         2.45485            2.45630         +0.059
+13, 24, 32         2.62758            2.63381         +0.237
+15, 31, 255        2.76447            2.77419         +0.351
+=================  =================  ==============  ==========
+
+The step estimate is taken at the MSB and LSB codes that put FINE = 128
+nearest 2.44 GHz in the model (9 and 19 at tt). The counts of both masks over
+2^15 REF cycles are taken at the divider phases that give the worst estimate,
+and 16 ΔN / (255 T) is compared with the mean step (f(255) - f(0)) / 255 of the
+model at the same MSB and LSB codes.
+
+The phase noise is Leeson's estimate at 1 MHz from the estimation code. The
+noise factor is the equivalent differential noise current of core and tank at
+the model's frequency, from ``.noise``, over 4kTG, where G is the tank's loss
+without the core from an AC run at that code. The loaded Q is 2πf C / G and
+the signal power A²G/2, with A the transient's peak differential amplitude
+interpolated over frequency between the six codes. The figure is an estimate,
+because ngspice has no periodic noise analysis. The noise is taken at the
+operating point and the upconversion of flicker noise is left out. The bench
+writes the curve from 10 kHz to 10 MHz to ``phase_noise.txt`` in its run
+folder.
+
+Code steps inside one transient
+   The first bench stepped one kicked transient through the six codes, 30 to
+   60 ns a code. After an MSB or LSB change the bank plates drifted for
+   hundreds of nanoseconds, because every bit's plate bias comes from the
+   bank's 200 kohm VMID divider through 50 kohm, and bit 3 of the MSB bank
+   carries 1.3 pF of plates. The calibration code drifted by 0.5 % in the 55
+   ns after it was set, and the all-ones code, reached after five changes, read
+   2.737 GHz against 2.755 GHz from its own operating point. Note that an MSB
+   or LSB change in use settles just as slowly. Six oscillators side by side in
+   one transient were tried next. That run grew to 5 GB and was stopped after
+   about 14 CPU-minutes at tt. Each code is now a transient of its own from its own
+   operating point.
+
+A fixed part that grows with the swing
+   With a constant fixed part calibrated at MSB 8, LSB 16, FINE 128, the model
+   missed the all-zero code by -0.96 % and the all-ones code by +1.74 % at tt
+   (5 ps runs). The fixed part that each transient implied rose from 266 fF at
+   0.96 V of swing to 321 fF at 1.26 V. The tank without the core, driven with
+   20 mV and 1.25 V at the all-ones code, gave the same capacitance within 0.4
+   fF, while the core alone rose from 208 to 249 fF over the same swings. The
+   model therefore takes the core's describing function and finds each code's
+   swing from the conductance balance, which brought the errors at tt to -0.28
+   % and +0.35 %. The part that the driven sine does not reproduce still grows
+   with the swing, by about 10 fF between the band ends.
+
+Time step of the frequency transients
+   With a 10 ps step the all-ones code read 0.36 % lower than with 5 ps, the
+   calibration code 0.14 % and the all-zero code 0.11 %, so the step alone moved
+   the comparison by 0.2 % across the band. That is more than the trapezoidal
+   rule's phase error of a pure sine at these frequencies, because the swing at
+   the all-ones code is the largest. The bench uses 5 ps. Extrapolated from
+   both steps, the 5 ps runs still read 0.12 % low at the all-ones code and
+   0.04 % at the all-zero code.
+
+Coil loss in the frequency equation
+   With ω² = 1/(LC) alone, the coil's loss was left out of the conductance
+   balance, the swing at the all-zero code came out at 1.09 V instead of 0.96
+   V, and the errors grew to -0.60 % and +1.24 %.
+
 Crossings of supply, temperature and process
 --------------------------------------------
 

@@ -223,3 +223,49 @@ the failures met while the fine bank was drawn.
      - medium
      - KLU in the whole-circuit transients, and in the start-up transient after its .noise
      - CI's wall time and each bench's CPU time, recorded in the README
+
+Model bench
+-----------
+
+The model bench was reviewed as it was built. Its codes, calibration and
+runs are described in the design notes under the tank model.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - A code set inside a running transient reads the bank plates still drifting from the code before, 0.65 % at the all-ones code
+     - high
+     - Each of the six codes is a kicked transient from its own operating point, in one ngspice session, measured from 12 to 20 ns
+     - Row model_agreement at every corner
+   * - M2
+     - The core's large-signal capacitance grows by about 40 fF over the band's swings, so a constant fixed part misses the band ends by 1 to 1.7 %
+     - high
+     - The core's describing function from a driven run of dco_core, each code's swing from the conductance balance, and a fixed capacitance and conductance calibrated at MSB 8, LSB 16, FINE 128
+     - Row model_agreement at every corner, and the model's tests against a known tank and core
+   * - M3
+     - The calibration code could be one of the compared codes and hide its own error
+     - medium
+     - Calibration at MSB 8, LSB 16, FINE 128, compared codes (0, 0, 0), (3, 20, 64), (10, 8, 192), (13, 24, 32) and (15, 31, 255), none with FINE = 128
+     - The model bench's tests
+   * - M4
+     - A 10 ps step reads the all-ones code 0.36 % low and the all-zero code 0.11 % low, which moves the comparison by 0.2 %
+     - medium
+     - 5 ps in the model's transients
+     - Row model_agreement, and the extrapolated error recorded in the design notes
+   * - M5
+     - ngspice has no periodic noise analysis, so a phase-noise figure from .noise could be read as a simulation result
+     - low
+     - The Leeson figure is named an estimate wherever it is given, and its row is a stretch row
+     - Row phase_noise (stretch)
+   * - M6
+     - A bank that is linear in AC but not under the swing passes every AC row
+     - medium
+     - Planted fault lsb_switch_on_outp, the drain of LSB bit 4's switches on OUTP
+     - Row model_agreement under the fault at every corner
