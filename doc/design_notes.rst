@@ -484,6 +484,21 @@ MSB, LSB, FINE     Transistors (GHz)  Model (GHz)     Error (%)
 15, 31, 255        2.76447            2.77419         +0.351
 =================  =================  ==============  ==========
 
+The figures below come from ``signoff sim signoff/dco.toml model --corner
+...`` at each corner, with the fine bank extracted and the other blocks on
+their schematics. The worst code was the all-ones code, except at fast, where
+it was the all-zero code (-0.285 % against +0.277 %). The CPU time is that of
+the bench's ngspice runs, on a machine shared with other simulations.
+
+======  ===============  ===============  ===============  ===============  ===========
+Corner  freq_error_pct   step_error_pct   phase_noise_dbc  Estimation code  CPU minutes
+======  ===============  ===============  ===============  ===============  ===========
+tt      0.351            0.289            -119.6           9, 19            6.8
+slow    0.363            0.361            -119.4           13, 8            7.6
+cold    0.412            0.281            -120.8           11, 27           5.9
+fast    0.285            0.484            -119.6           5, 29            6.7
+======  ===============  ===============  ===============  ===============  ===========
+
 The step estimate is taken at the MSB and LSB codes that put FINE = 128
 nearest 2.44 GHz in the model (9 and 19 at tt). The counts of both masks over
 2^15 REF cycles are taken at the divider phases that give the worst estimate,

@@ -2,8 +2,6 @@
 
 import os
 
-from model.tank import Code
-
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 ASSEMBLY = os.path.join(ROOT, "spice", "dco.spice")
 CELL_LIBRARY = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
