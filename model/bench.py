@@ -99,7 +99,7 @@ def read_fine(path, codes):
 
 
 def oscillator_figures(table, start, stop):
-    # Frequency and peak amplitude over the measuring window
+    # Read frequency and peak amplitude over the measuring window
     inside = (table["time"] >= start) & (table["time"] <= stop)
     if inside.sum() < 2:
         raise tables.TableError(f"no samples from {start * 1e9:g} to {stop * 1e9:g} ns")
@@ -118,7 +118,7 @@ def read_sweep(path, start, stop):
 
 
 def describing_function(time, current, amplitude, frequency, start):
-    # Fundamental of the core's current against the drive A sin(wt), over whole periods
+    # Take the fundamental of the core's current against the drive A sin(wt), over whole periods
     period = 1 / frequency
     periods = math.floor((time[-1] - start) / period + 1e-6)
     if periods < 2:
@@ -225,7 +225,7 @@ def run():
     step = estimate.step_error(f_low, f_high)
     say(f"estimation code {tuple(code)} at {centre / 1e9:.5f} GHz")
 
-    # Noise and loss of core and tank at the estimation code
+    # Take noise and loss of core and tank at the estimation code
     start, stop = centre * (1 - NOISE_SPAN), centre * (1 + NOISE_SPAN)
     simulate(folder, "noise", decks.noise_deck(header, netlist, cell, code, start, stop, NOISE_POINTS))
     loaded = read_columns(os.path.join(folder, "tank.txt"), ["frequency", "g_tank"])
@@ -236,6 +236,13 @@ def run():
     factor = leeson.noise_factor(density, conductance, temperature)
     q = leeson.loaded_q(centre, tank.capacitance(code, centre), conductance)
     power = leeson.signal_power(amplitude, conductance)
+    estimate_1mhz = leeson.phase_noise_dbc(OFFSET, centre, q, factor, power, temperature)
+    say(
+        f"phase noise at 1 MHz {estimate_1mhz:.1f} dBc/Hz, a Leeson estimate from .noise at the operating point, "
+        "since ngspice has no periodic noise analysis"
+    )
+
+    # Write the estimate against offset for the datasheet
     curve = [(offset, leeson.phase_noise_dbc(offset, centre, q, factor, power, temperature)) for offset in OFFSETS]
     with open(os.path.join(folder, "phase_noise.txt"), "w") as handle:
         handle.write("offset_hz phase_noise_dbc_hz\n")
@@ -245,7 +252,7 @@ def run():
     return {
         "step_error_pct": abs(step["error_pct"]),
         "freq_error_pct": max(abs(error) for error in errors),
-        "phase_noise_dbc": leeson.phase_noise_dbc(OFFSET, centre, q, factor, power, temperature),
+        "phase_noise_dbc": estimate_1mhz,
         "fixed_ff": fixed * 1e15,
         "fixed_ms": tank.fixed_conductance * 1e3,
         "estimation_msb": code.msb,

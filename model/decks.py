@@ -7,7 +7,7 @@ ASSEMBLY = os.path.join(ROOT, "spice", "dco.spice")
 CELL_LIBRARY = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 BOUNDARY_CELL = "sky130_fd_sc_hd__buf_1"
 
-# AC points from below the all-zero code at slow to above the all-ones code at fast
+# AC points, from below the all-zero code at slow to above the all-ones code at fast
 AC_POINTS = 10
 AC_START = 1.6e9
 AC_STOP = 3.4e9

@@ -1,4 +1,4 @@
-# Tank frequency from bank capacitance
+# Tank, banks and core
 
 import collections
 import math
@@ -117,7 +117,7 @@ class Core:
         return interpolate(self.amplitudes, self.conductances, amplitude, "core amplitude (V)")
 
     def amplitude(self, conductance):
-        # Amplitude at which the core's conductance takes this value
+        # Find the amplitude at which the core's conductance takes this value
         return interpolate(self.conductances, self.amplitudes, conductance, "core conductance (S)")
 
 
