@@ -555,6 +555,19 @@ Coil loss in the frequency equation
    balance, the swing at the all-zero code came out at 1.09 V instead of 0.96
    V, and the errors grew to -0.60 % and +1.24 %.
 
+Planted fault for the model
+   The first slip tried put the lower pin of MSB bit 3's P-side plate resistor
+   on VSS, so that bit 3's P plates sit at 0 V when off and dip about 0.53 V
+   below ground on each swing. At tt the error moved from 0.351 to 0.338 %. A
+   driven run of the tank at the all-ones code with every MSB plate resistor on
+   VSS moved its capacitance by 1.7 fF between 20 mV and 1.25 V of swing, so
+   the off switches barely conduct there and that slip was dropped. The fault
+   kept, lsb_switch_on_outp, puts the drain of LSB bit 4's switches on OUTP. In
+   an AC run of the LSB bank with bit 4 on, the capacitance was 88 fF with the
+   tank at 0.9 V and 133 fF at 0.6 V, against 79 fF without the slip. At tt the
+   model then missed the code MSB 10, LSB 8, FINE 192 by +2.06 % and the
+   all-zero code by +1.04 %, both with bit 4 on.
+
 Crossings of supply, temperature and process
 --------------------------------------------
 
