@@ -566,7 +566,12 @@ Planted fault for the model
    an AC run of the LSB bank with bit 4 on, the capacitance was 88 fF with the
    tank at 0.9 V and 133 fF at 0.6 V, against 79 fF without the slip. At tt the
    model then missed the code MSB 10, LSB 8, FINE 192 by +2.06 % and the
-   all-zero code by +1.04 %, both with bit 4 on.
+   all-zero code by +1.04 %, both with bit 4 on. In signoff's own run of the
+   fault (``signoff run signoff/dco.toml --only faults``), freq_error_pct was
+   2.05 % at tt, 2.56 % at slow, 2.77 % at cold and 0.66 % at fast, each time at
+   MSB 10, LSB 8, FINE 192. The fault's margin is narrowest at fast. The run's
+   faults check itself gave no verdict, because its clean run of the whole
+   specification was stopped before it ended.
 
 Crossings of supply, temperature and process
 --------------------------------------------
