@@ -272,3 +272,27 @@ C {lab_pin.sym} 4020 2050 0 1 {name=l174 lab=VSS}
 C {lab_pin.sym} 4020 2020 0 1 {name=l175 lab=DIV16}
 C {lab_pin.sym} 4020 2080 0 1 {name=l176 lab=VSS}
 T {static inverter: rail-to-rail clock or DIV16 from dynamic q} 4100 2030 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 5000 250 0 0 {name=MP16 W=0.42 L=2 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4980 250 0 0 {name=l177 lab=VSS}
+C {lab_pin.sym} 5020 250 0 1 {name=l178 lab=VDD}
+C {lab_pin.sym} 5020 220 0 1 {name=l179 lab=VDD}
+C {lab_pin.sym} 5020 280 0 1 {name=l180 lab=q1}
+T {0.42/2 um pull-up, gate at VSS: 4 uA at cold holds q1 high at rest against MN14 with CLK at 0.7 V (0.7 uA), so every later clock rests low} 5100 230 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 5000 850 0 0 {name=MP26 W=0.42 L=4 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4980 850 0 0 {name=l181 lab=VSS}
+C {lab_pin.sym} 5020 850 0 1 {name=l182 lab=VDD}
+C {lab_pin.sym} 5020 820 0 1 {name=l183 lab=VDD}
+C {lab_pin.sym} 5020 880 0 1 {name=l184 lab=q2}
+T {0.42/4 um pull-up, gate at VSS: holds q2 high at rest, half the current of MP16 for twice the hold time} 5100 830 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 5000 1450 0 0 {name=MP36 W=0.42 L=8 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4980 1450 0 0 {name=l185 lab=VSS}
+C {lab_pin.sym} 5020 1450 0 1 {name=l186 lab=VDD}
+C {lab_pin.sym} 5020 1420 0 1 {name=l187 lab=VDD}
+C {lab_pin.sym} 5020 1480 0 1 {name=l188 lab=q3}
+T {0.42/8 um pull-up: half the current of MP26 for twice the hold time} 5100 1430 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 5000 2050 0 0 {name=MP46 W=0.42 L=16 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4980 2050 0 0 {name=l189 lab=VSS}
+C {lab_pin.sym} 5020 2050 0 1 {name=l190 lab=VDD}
+C {lab_pin.sym} 5020 2020 0 1 {name=l191 lab=VDD}
+C {lab_pin.sym} 5020 2080 0 1 {name=l192 lab=q4}
+T {0.42/16 um pull-up: half the current of MP36 for twice the hold time, so DIV16 rests low} 5100 2030 0 0 0.2 0.2 {}
