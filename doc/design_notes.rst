@@ -248,12 +248,9 @@ Divider at rest over mismatch
    0.86 to 0.89 V in every sample, which puts the second stage's clock near
    mid-rail. A CLK held at ground therefore cannot keep the divider still at
    cold, and a CLK held at VDD moves the floating node one stage on, where it
-   lands near a trip point less often but still does. A weak keeper on each
-   stage's dynamic node, or a defined rest state of the divider, is needed to
-   clear the row. That change lies in tspc_div16 and has not been made, so the
-   row stays pending.
+   lands near a trip point less often but still does.
 
-   The attempts below were made on the buffer, each run with the divider bench
+   The first attempts were made on the buffer, each run with the divider bench
    at cold, 30 samples and 1 uV of swing. None cleared the row, and none is in
    the drawn buffer, which is still the first skewed one (first inverters 4
    and 2 um, second inverter 2 and 2.5 um). The last two changed the plan's
@@ -275,6 +272,68 @@ Divider at rest over mismatch
    Same with 600 kohm from the tap to VDD and a 2 and 1    CLK rests at 1.69 to 1.70 V, 1 of 30
    um second inverter (CLK rests high)                     samples counted 2 edges (second stage)
    ======================================================  =============================================
+
+   The fix is in tspc_div16. Each stage's output q has a weak pfet_01v8 from
+   VDD with its gate at VSS (MP16, MP26, MP36 and MP46). With its clock low, q
+   is the only node of a TSPC stage that no device drives, so the pull-up
+   gives it a rest level at VDD. The next clock then rests at 0 V, every
+   later stage also rests in its clock-low phase with a, b and q held, and
+   DIV16 rests low. The divider thus has one rest state in every sample,
+   whatever the buffer's offset.
+
+   MP16 must also beat MN14 when CLK rests partly on. At cold, with q1 at
+   mid-rail, the MN14 and MN15 stack draws 0.06 uA with CLK at 0.6 V and
+   0.70 uA at 0.7 V, while the 0.42/2 um pull-up gives 4.0 uA (8.1 uA at
+   fast). In operation a pull-up only has to leave a low q below the next
+   inverter's trip point for half a period of its stage clock. Each later
+   stage has twice the hold time, so its pull-up is twice as long (4, 8 and
+   16 um). No device was added on CLK, so the tank load is unchanged.
+
+   Two changes were tried in the divider, each run with the divider bench at
+   cold, 30 samples and 1 uV of swing.
+
+   ======================================================  =============================================
+   Change to tspc_div16                                    Result at cold, 30 samples
+   ======================================================  =============================================
+   Keepers in every stage: a 0.42/0.5 um inverter from     1 edge in sample 25, where the operating
+   the next clock back to q, a 0.42/0.5 um pfet on b       point left q4 at 0.88 V, the metastable point
+   gated by q, and a 0.42/0.5 um nfet from b to x gated    of its keeper loop, until 31 ns. Samples 7,
+   by q                                                    15, 19 and 29 drew 9 to 21 uW at rest
+   Pull-up on every q (drawn)                              no edge in any sample, every q at 1.585 V or
+                                                           more at the operating point
+   ======================================================  =============================================
+
+   A keeper makes each stage bistable, which gives it a metastable point that
+   the operating point can land on. The simulator has no noise to move it off
+   that point, and the stage clocks the next one when it resolves. The
+   pull-ups leave a single rest state instead.
+
+   The runs below were made with ``signoff sim signoff/dco.toml divider`` on
+   the schematic with the pull-ups. The rest was run with ``--at swing=1e-6``
+   and the ratio at 2.4 GHz and 0.4 V of swing. The power in brackets is the
+   same run on the commit before, without the pull-ups.
+
+   ======  ==============  ============================  ===========================
+   Corner  Ratio, 2.4 GHz  Divider power, 2.4 GHz (mW)   DIV16 edges at rest
+   ======  ==============  ============================  ===========================
+   tt      16.000          0.148 (0.127)                 0 in each of 30 samples
+   slow    16.000          0.133 (0.116)                 0 without mismatch
+   cold    16.000          0.127 (0.111)                 0 in each of 30 samples
+   fast    16.000          0.166 (0.139)                 0 without mismatch
+   ======  ==============  ============================  ===========================
+
+   At cold, 2.9 GHz and 0.3 V of swing the ratio is 16 in all 30 samples, and
+   the divider draws 0.147 mW (0.129 mW without the pull-ups). With that swing
+   at cold the divider divides up to 3.05 GHz and stops at 3.1 GHz, with or
+   without the pull-ups, where CLK no longer passes 1.3 V. The divider bench
+   of the crossings configuration met divider_ratio and divider_rest at its
+   five corners.
+
+   The planted fault buffer_unskewed still applies. With it, divider_rest
+   counts 5, 3, 0 and 9 edges at tt, slow, cold and fast, as it did without
+   the pull-ups. At tt, slow and fast CLK then rests near mid-rail (0.87, 0.84
+   and 0.91 V) and clocks the first stage, which no weak device can hold. At
+   cold it rests at 0.78 V, where the divider holds with or without them.
 
 Control loops in the AC benches
    The first sweep of the fine bank stopped after one code: each AC analysis
