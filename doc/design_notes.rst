@@ -248,12 +248,9 @@ Divider at rest over mismatch
    0.86 to 0.89 V in every sample, which puts the second stage's clock near
    mid-rail. A CLK held at ground therefore cannot keep the divider still at
    cold, and a CLK held at VDD moves the floating node one stage on, where it
-   lands near a trip point less often but still does. A weak keeper on each
-   stage's dynamic node, or a defined rest state of the divider, is needed to
-   clear the row. That change lies in tspc_div16 and has not been made, so the
-   row stays pending.
+   lands near a trip point less often but still does.
 
-   The attempts below were made on the buffer, each run with the divider bench
+   The first attempts were made on the buffer, each run with the divider bench
    at cold, 30 samples and 1 uV of swing. None cleared the row, and none is in
    the drawn buffer, which is still the first skewed one (first inverters 4
    and 2 um, second inverter 2 and 2.5 um). The last two changed the plan's
@@ -275,6 +272,79 @@ Divider at rest over mismatch
    Same with 600 kohm from the tap to VDD and a 2 and 1    CLK rests at 1.69 to 1.70 V, 1 of 30
    um second inverter (CLK rests high)                     samples counted 2 edges (second stage)
    ======================================================  =============================================
+
+   The fix is in tspc_div16. Each stage's output q has a weak pfet_01v8 from
+   VDD with its gate at VSS (MP16, MP26, MP36 and MP46). With its clock low, q
+   is the only node of a TSPC stage that no device drives, so the pull-up
+   gives it a rest level at VDD. The next clock then rests at 0 V, every
+   later stage also rests in its clock-low phase with a, b and q held, and
+   DIV16 rests low. The divider thus has one rest state as long as CLK rests
+   below its hold limit, about 0.74 V at cold and 0.72 V at fast. A screen of
+   the buffer's rest level over 3000 operating points at cold gave a mean of
+   0.41 V and a standard deviation of 0.13 V, with 24 seeds at or above 0.74 V.
+   Six of the nine highest seeds counted 1 to 3 DIV16 edges in 40 ns at rest,
+   about 0.2 % of parts, which a 30-sample row cannot see. Such a rate lies far
+   below the estimator's count floor, so those parts end in EST_ERROR. A lower
+   rest level needs a change of the buffer's first-inverter ratio, which has
+   not been made.
+
+   MP16 must also beat MN14 when CLK rests partly on. At cold, with q1 at
+   mid-rail, the MN14 and MN15 stack draws 0.06 uA with CLK at 0.6 V and
+   0.70 uA at 0.7 V, while the 0.42/2 um pull-up gives 4.0 uA (8.1 uA at
+   fast). In operation a pull-up only has to leave a low q below the next
+   inverter's trip point for half a period of its stage clock. Each later
+   stage has twice the hold time, so its pull-up is twice as long (4, 8 and
+   16 um). No device was added on CLK, so the tank load is unchanged.
+
+   Two changes were tried in the divider, each run with the divider bench at
+   cold, 30 samples and 1 uV of swing.
+
+   ======================================================  =============================================
+   Change to tspc_div16                                    Result at cold, 30 samples
+   ======================================================  =============================================
+   Keepers in every stage: a 0.42/0.5 um inverter from     1 edge in sample 25, where the operating
+   the next clock back to q, a 0.42/0.5 um pfet on b       point left q4 at 0.88 V, the metastable point
+   gated by q, and a 0.42/0.5 um nfet from b to x gated    of its keeper loop, until 31 ns. Samples 7,
+   by q                                                    15, 19 and 29 drew 9 to 21 uW at rest
+   Pull-up on every q (drawn)                              no edge in any sample, every q at 1.585 V or
+                                                           more at the operating point
+   ======================================================  =============================================
+
+   A keeper makes each stage bistable, which gives it a metastable point that
+   the operating point can land on. The simulator has no noise to move it off
+   that point, and the stage clocks the next one when it resolves. The
+   pull-ups leave a single rest state instead.
+
+   The runs below were made with ``signoff sim signoff/dco.toml divider`` on
+   the schematic with the pull-ups. The rest was run with ``--at swing=1e-6``
+   and the ratio at 2.4 GHz and 0.4 V of swing. The power in brackets is the
+   same run on the commit before, without the pull-ups.
+
+   ======  ==============  ============================  ===========================
+   Corner  Ratio, 2.4 GHz  Divider power, 2.4 GHz (mW)   DIV16 edges at rest
+   ======  ==============  ============================  ===========================
+   tt      16.000          0.148 (0.127)                 0 in each of 30 samples
+   slow    16.000          0.133 (0.116)                 0 without mismatch
+   cold    16.000          0.127 (0.111)                 0 in each of 30 samples
+   fast    16.000          0.166 (0.139)                 0 without mismatch
+   ======  ==============  ============================  ===========================
+
+   A figure for 2.9 GHz with 0.3 V of swing at cold was first recorded here
+   as met, but that run was given as ``--at fin=2.9e9,swing=0.3``, which
+   sweeps fin and leaves the swing at 0.4 V. With the swing set to 0.3 V the
+   divider at cold divides by 16 at 2.4 and 2.6 GHz (CLK 1.40 and 1.23 V) and
+   gives no edge at 2.75 GHz (CLK 1.06 V), with or without the pull-ups, and
+   2.9 GHz needs 0.35 V. The model bench's transients put the tank's swing at
+   the top code near 0.6 V a side, so normal operation keeps its margin, but
+   a swing of 0.3 V at the band's top is not covered. The divider bench
+   of the crossings configuration met divider_ratio and divider_rest at its
+   five corners.
+
+   The planted fault buffer_unskewed still applies. With it, divider_rest
+   counts 5, 3, 0 and 9 edges at tt, slow, cold and fast, as it did without
+   the pull-ups. At tt, slow and fast CLK then rests near mid-rail (0.87, 0.84
+   and 0.91 V) and clocks the first stage, which no weak device can hold. At
+   cold it rests at 0.78 V, where the divider holds with or without them.
 
 Control loops in the AC benches
    The first sweep of the fine bank stopped after one code: each AC analysis
