@@ -335,6 +335,32 @@ Divider at rest over mismatch
    and 0.91 V) and clocks the first stage, which no weak device can hold. At
    cold it rests at 0.78 V, where the divider holds with or without them.
 
+   The counter and start-up benches were run at tt on this schematic and on
+   the commit before, with the fine bank extracted (``signoff sim
+   signoff/dco.toml counter --corner tt``, and the same for startup).
+
+   ==================  =============  ===============
+   Figure              Pull-ups       Without
+   ==================  =============  ===============
+   counter power_mw    3.530          3.509
+   count_error         0              0
+   startup t80_ns      51.30          51.43
+   div16_ns            46.17          53.29
+   ==================  =============  ===============
+
+   A scratch copy of the start-up deck that also saved CLK and every q shows
+   why div16_ns moved. While the buffer's bias settles after EN, CLK rises
+   once from 0.2 to 1.8 V between 32 and 42 ns and stays high until 52 ns,
+   before the tank swings. From the rest state every stage toggles on that
+   edge, so DIV16 rises at 38 ns. It falls at 48 ns while CLK is still high,
+   as q4 climbs from 0 to 1.3 V between 42 and 54 ns. The nodes a4 and b4
+   were not saved, so that fall was not traced further. Without the
+   pull-ups the same edge toggled q1 alone and DIV16 stayed low. The first
+   regular DIV16 edge moved only from 57.34 to 56.67 ns, but its first
+   period now lies within the start-up measure's 2 % tolerance. With CLK
+   held at 0 to 0.6 V or at 1.5 to 1.8 V through 2 kohm (scratch runs of the
+   divider alone at tt, no mismatch), DIV16 made no edge from 20 to 100 ns.
+
 Control loops in the AC benches
    The first sweep of the fine bank stopped after one code: each AC analysis
    makes a new plot, and the loop counter defined in the operating point's
