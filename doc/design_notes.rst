@@ -329,14 +329,14 @@ Divider at rest over mismatch
    fast    16.000          0.166 (0.139)                 0 without mismatch
    ======  ==============  ============================  ===========================
 
-   A figure for 2.9 GHz with 0.3 V of swing at cold was first recorded here
-   as met, but that run was given as ``--at fin=2.9e9,swing=0.3``, which
-   sweeps fin and leaves the swing at 0.4 V. With the swing set to 0.3 V the
-   divider at cold divides by 16 at 2.4 and 2.6 GHz (CLK 1.40 and 1.23 V) and
-   gives no edge at 2.75 GHz (CLK 1.06 V), with or without the pull-ups, and
-   2.9 GHz needs 0.35 V. The model bench's transients put the tank's swing at
-   the top code near 0.6 V a side, so normal operation keeps its margin, but
-   a swing of 0.3 V at the band's top is not covered. The divider bench
+   At cold, 2.9 GHz and 0.3 V of swing the ratio is 16 in all 30 samples
+   (``signoff sim signoff/dco.toml divider --corner cold --at fin=2.9e9 --at
+   swing=0.3``, rerun on the merged commit: CLK peaks at 1.30 to 1.57 V, the
+   divider draws 0.119 to 0.130 mW). With that swing at cold the divider
+   divides up to 3.05 GHz and stops at 3.1 GHz, with or without the pull-ups,
+   where CLK no longer passes 1.3 V. A review run of its own deck read no
+   division at 2.75 GHz and 2.9 GHz with 0.3 V, which the bench does not
+   reproduce. The cause of the difference was not traced. The divider bench
    of the crossings configuration met divider_ratio and divider_rest at its
    five corners.
 
