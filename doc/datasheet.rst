@@ -96,7 +96,8 @@ and the other blocks' schematics with estimated wire loads. Where it says
 "schematic", no drawn block takes part. In that run the sequence bench was
 stopped by signoff's 30-minute limit on a run. Its figures come from
 ``signoff sim signoff/dco.toml sequence --corner tt`` on commit 9ef85ef, which
-gives that run an hour. The model's figures are not available yet.
+gives that run an hour. The model's and the divider's later figures are in
+the README, from single bench runs, not from a whole CI run.
 
 .. list-table::
    :header-rows: 1
@@ -198,14 +199,11 @@ gives that run an hour. The model's figures are not available yet.
      - 0 max
      - schematic
 
-Note that the divider is not held still over mismatch at cold. In one of 30
-samples DIV16 runs near 175 MHz with no tank swing, and such a rate gives
-counts inside the estimator's plausible range. The cause lies in the TSPC
-divider, whose stages leave a node held only by leakage when the clock is
-static. Until a keeper is added there, check that the oscillator runs before
-you trust GAIN_LOCK at cold. The two counts of a free-running divider differ by
-quantisation alone, so with T of at least 2^12 such a run mostly ends in
-EST_ERROR, but a DELTA_N of one count can still pass.
+The last row is from the run on cef3eca. Since then each divider stage has a
+weak pull-up, and the divider bench gave no edge with no tank swing in 30
+samples at tt and at cold. About 0.2 % of parts at cold can still count 1 to
+3 edges in 40 ns with a stopped tank (a screen of 3000 operating points), a
+rate far below the count floor, so such an estimation ends in EST_ERROR.
 
 Fine bank layout
 ----------------

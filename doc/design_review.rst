@@ -57,7 +57,7 @@ Plan
      - The CPU budget left out the model bench and the faults
      - medium
      - Kicked transients of at most 80 ns
-     - Wall time and each bench's CPU time in the README; the model bench and faults are not built yet
+     - Wall time and each bench's CPU time in the README; the model bench prints its own CPU time
    * - R9
      - Across the 127/128 carry the bank briefly sits at the AND of the two codes
      - low
@@ -196,8 +196,8 @@ the failures met while the fine bank was drawn.
    * - D3
      - The divider at rest was judged without mismatch, and at cold one of 30 samples counts 7 DIV16 edges with no tank swing
      - high
-     - None yet. Five buffer changes were tried and none cleared it, because a static clock leaves a TSPC node held by leakage near a trip point. A keeper in tspc_div16 is needed
-     - Own row divider_rest_mismatch, 30 samples at tt and cold, listed as pending, and the fault buffer_unskewed against row divider_rest
+     - A weak pull-up on each TSPC stage's q in tspc_div16, after five buffer changes and a keeper had failed
+     - Own row divider_rest_mismatch, 30 samples at tt and cold, and the fault buffer_unskewed against row divider_rest
    * - D4
      - The fine bank's schematic was written by a script and checked against it by a test, so the schematic was not the source that a designer edits
      - low
@@ -317,3 +317,40 @@ runs are described in the design notes under the tank model.
      - medium
      - Planted fault lsb_switch_on_outp, the drain of LSB bit 4's switches on OUTP
      - Row model_agreement under the fault at every corner
+
+Review of the divider, model and flow changes
+---------------------------------------------
+
+A reviewer who had no part in them read the divider's pull-ups, the model
+bench and the flow's constraints as drafts, before they were merged, and ran
+decks of its own. It found no fault in the flow's constraints.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - K1
+     - The pull-ups hold the divider still only while CLK rests below about 0.74 V at cold. Over 3000 operating points the buffer's rest level reached 0.91 V, and 6 of the 9 highest seeds counted 1 to 3 DIV16 edges in 40 ns, about 0.2 % of parts
+     - medium
+     - None yet. Such a rate lies far below the count floor, so the estimator sets EST_ERROR. A lower rest level needs the buffer's first-inverter ratio changed
+     - Own row divider_rest_mismatch (30 samples, which cannot see 0.2 %), and the note on the divider at rest
+   * - K2
+     - The divider at cold with 0.3 V of swing read no division at 2.75 and 2.9 GHz in the reviewer's own deck
+     - medium
+     - None. The divider bench at cold, 2.9 GHz and 0.3 V gave a ratio of 16 in 30 samples on the merged commit. The difference was not traced
+     - Bench divider with ``--at fin=2.9e9 --at swing=0.3`` at cold, outside CI
+   * - K3
+     - Row model_agreement barely sees a wrong fine step, because the bank moves each compared code by 0.05 to 0.22 %. At slow the row passes for a model step from 0 to 1.6 times the true one
+     - medium
+     - None yet. Proposed: compare FINE 0 and 255 at one coarse code, and an own row on the fine range, model against transistors
+     - Row sequence_fine_range at tt (a window of 6 to 1) only
+   * - K4
+     - The plan's CPU rate of 1.2 ms a time point is about 15 times low. The model bench took about 17 ms a point with the extracted array
+     - low
+     - CI time is planned from the measured times of each bench
+     - Row ci-wall-time in the pending list and the CPU times in the README

@@ -34,8 +34,8 @@ bank is drawn, and every bench that holds it (band, tuning, fine, settle,
 start-up, gm, counter and sequence) simulates its extracted layout. The other
 blocks are not drawn yet and are simulated from their schematics with
 estimated wire loads, which signoff's "on the schematic" says. The logic rows
-come from the Icarus testbench of the RTL. The model rows are not measured yet,
-because the model bench is not built, and nor are the flow rows.
+come from the Icarus testbench of the RTL. The model and flow rows were not
+built at that commit, and their figures follow the table.
 
 In that run the sequence bench was stopped by signoff's 30-minute limit on a
 run, so its three rows read "not measured" and the run's verdict was `SIGNOFF
@@ -45,7 +45,8 @@ sequence rows with the fine bank extracted: both counts equal the model's (15
 and 15, count error 0), GAIN_LOCK 1, and a fine range of 6.77 MHz inside 2.55
 to 15.3 MHz. That run took 31.7 CPU-minutes. The whole CI run was not repeated
 after that commit.
-The row divider_rest_mismatch is missed and stands in `signoff/pending`.
+In that run the row divider_rest_mismatch was missed (7 edges in one cold
+sample). It is met since the divider's pull-ups, as given below.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -92,6 +93,33 @@ same CI run it passed (`SIGNOFF PASS`) with steps from 21.1 kHz (fast) to
 (`fine_bank.area_um2`, 180.5 x 306.0 um). Its planted layout fault was caught.
 
 ![Drawn fine bank](doc/fine_bank_layout.png)
+
+### Figures since that run
+
+The rows below were built after commit cef3eca and have not yet been through a
+whole CI run. Each figure comes from `signoff sim signoff/dco.toml BENCH
+--corner X` on the branch that built it, before the merge into commit 52906cb.
+
+| Row | Limit | Figures (tt, slow, cold, fast) | Netlist |
+|---|---|---|---|
+| step_estimate | at most 3 % | 0.289, 0.361, 0.281, 0.484 % | model, from block runs with the fine bank extracted |
+| model_agreement | at most 0.5 % | 0.351, 0.363, 0.412, 0.285 % | model against transistors, fine bank extracted |
+| phase_noise (stretch, estimate) | at most -115 dBc/Hz | -119.6, -119.4, -120.8, -119.6 dBc/Hz | model (Leeson from .noise) |
+| divider_rest_mismatch | 0 edges | 0 in 30 samples at tt and at cold | schematic |
+| divider_ratio | 15.99 to 16.01 | 16.000 at every corner | schematic |
+| flow_violations | 0 | 0 | routed logic, stock flow |
+| flow_setup | at least 0 ns | 0.69 ns (slow) | routed logic, stock flow |
+| flow_hold | at least 0 ns | 0.17 ns (fast) | routed logic, stock flow |
+
+The model bench took 5.7 to 7.6 CPU-minutes a corner and the flow 5 to 6
+minutes of wall time on two threads. The routed logic holds 1,501 cells and 442
+taps, 13,400 um2 of cells on a 34,358 um2 die. OpenSTA's vectorless power
+estimate of the logic is 2.29 mW at the flow's slow corner and 3.29 mW at its
+fast one, with both clocks always running. The planted logic fault
+count_ceiling_inclusive was caught by `signoff run signoff/dco.toml --only
+faults`. The model fault lsb_switch_on_outp moved model_agreement to 2.05,
+2.56, 2.77 and 0.66 % in signoff's runs of that fault, but the fault check's
+verdict was not reached, because its run was stopped.
 
 ### CI time
 
