@@ -166,6 +166,21 @@ def amplitude_at(figures, frequency):
     return float(numpy.interp(frequency, [point[0] for point in ordered], [point[1] for point in ordered]))
 
 
+def write_curve(path, tank, guess):
+    # One row a coarse code at FINE 0, 128 and 255; a code whose iteration fails is written as nan and said
+    with open(path, "w") as handle:
+        handle.write("msb lsb fine model_hz\n")
+        for msb in range(MSB_CODES):
+            for lsb in range(LSB_CODES):
+                for fine in (0, estimate.FINE_MID, FINE_CODES - 1):
+                    try:
+                        value = f"{tank.frequency(Code(msb, lsb, fine), guess):.6e}"
+                    except (ValueError, tables.TableError) as error:
+                        say(f"no model frequency at {(msb, lsb, fine)} for the curve: {error}")
+                        value = "nan"
+                    handle.write(f"{msb} {lsb} {fine} {value}\n")
+
+
 def cpu_seconds():
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     return usage.ru_utime + usage.ru_stime
@@ -217,6 +232,13 @@ def run():
             f"code {tuple(code)}: transistors {figure['frequency'] / 1e9:.5f} GHz and {figure['amplitude']:.3f} V, "
             f"model {model / 1e9:.5f} GHz and {tank.amplitude(code, model):.3f} V, error {errors[-1]:+.3f} %"
         )
+
+    # Write the model's frequency over the coarse codes and the transistors' points for the datasheet
+    write_curve(os.path.join(folder, "frequency.txt"), tank, measured[0]["frequency"])
+    with open(os.path.join(folder, "compared.txt"), "w") as handle:
+        handle.write("msb lsb fine transistors_hz model_hz\n")
+        for code, figure in zip(codes, measured):
+            handle.write(f"{code.msb} {code.lsb} {code.fine} {figure['frequency']:.6e} {tank.frequency(code, figure['frequency']):.6e}\n")
 
     # Estimate the step at the estimation code
     code, centre = estimate.estimation_code(tank)

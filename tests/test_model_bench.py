@@ -160,3 +160,22 @@ def test_failing_deck_stops_the_bench(tmp_path):
 
 def test_tables_error_is_a_value_error():
     assert issubclass(tables.TableError, ValueError)
+
+
+class CurveTank:
+    # Frequency rises by 1 MHz a coarse code; code (2, 3, x) does not converge
+    def frequency(self, code, guess):
+        if (code.msb, code.lsb) == (2, 3):
+            raise ValueError("did not converge")
+        return 2.1e9 + 1e6 * (32 * code.msb + code.lsb) + 1e3 * code.fine
+
+
+def test_curve_writes_every_coarse_code_and_marks_a_failure(tmp_path):
+    path = tmp_path / "frequency.txt"
+    bench.write_curve(str(path), CurveTank(), 2.4e9)
+    lines = path.read_text().splitlines()
+    assert lines[0] == "msb lsb fine model_hz"
+    assert len(lines) == 1 + 16 * 32 * 3
+    rows = {tuple(int(value) for value in line.split()[:3]): line.split()[3] for line in lines[1:]}
+    assert float(rows[(15, 31, 255)]) == pytest.approx(2.1e9 + 511e6 + 255e3, rel=1e-6)
+    assert rows[(2, 3, 128)] == "nan"

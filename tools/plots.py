@@ -60,6 +60,62 @@ def startup(run, target, label):
     print(f"wrote {target}")
 
 
+CORNERS = (("tt", "black"), ("slow", "tab:blue"), ("cold", "tab:green"), ("fast", "tab:red"))
+
+
+def read_table(path):
+    # A header line of names, then rows of numbers; nan or a short row is refused
+    with open(path) as handle:
+        names = handle.readline().split()
+        rows = [line.split() for line in handle if line.strip()]
+    if not names or not rows or any(len(row) != len(names) for row in rows):
+        raise SystemExit(f"{path}: no table of {len(names)} columns")
+    data = numpy.array(rows, dtype=float)
+    if not numpy.all(numpy.isfinite(data)):
+        raise SystemExit(f"{path}: a value is missing (nan)")
+    return {name: data[:, index] for index, name in enumerate(names)}
+
+
+def frequency(run, target, label):
+    # Model frequency over the coarse code at FINE = 128, with the transistors' points of the model bench
+    figure, axes = plt.subplots(figsize=(6, 3.4), dpi=100)
+    for corner, colour in CORNERS:
+        folder = os.path.join(run, "spec", "model", corner)
+        curve = read_table(os.path.join(folder, "frequency.txt"))
+        mid = curve["fine"] == 128
+        index = curve["msb"][mid] * 32 + curve["lsb"][mid]
+        axes.plot(index, curve["model_hz"][mid] / 1e9, "-", color=colour, linewidth=0.8, label=f"{corner}, model")
+        points = read_table(os.path.join(folder, "compared.txt"))
+        axes.plot(points["msb"] * 32 + points["lsb"], points["transistors_hz"] / 1e9, "o", color=colour,
+                  markersize=3.5, fillstyle="none")
+    axes.plot([], [], "o", color="grey", fillstyle="none", label="transistors, model bench codes")
+    axes.axhspan(2.40, 2.48, color="0.9", zorder=0)
+    axes.set_xlabel("coarse code, 32 MSB + LSB (FINE = 128; points at their own FINE)")
+    axes.set_ylabel("frequency (GHz)")
+    axes.set_title(f"Frequency against code, {label}", fontsize=9)
+    axes.legend(fontsize=7, ncol=2, loc="upper left")
+    figure.tight_layout()
+    figure.savefig(target)
+    print(f"wrote {target}")
+
+
+def phase_noise(run, target, label):
+    # Leeson estimate against offset at the estimation code of each corner
+    figure, axes = plt.subplots(figsize=(6, 3.4), dpi=100)
+    for corner, colour in CORNERS:
+        curve = read_table(os.path.join(run, "spec", "model", corner, "phase_noise.txt"))
+        axes.semilogx(curve["offset_hz"], curve["phase_noise_dbc_hz"], "-", color=colour, linewidth=0.9, label=corner)
+    axes.plot([1e6], [-115], "v", color="grey", label="stretch limit at 1 MHz")
+    axes.set_xlabel("offset (Hz)")
+    axes.set_ylabel("phase noise (dBc/Hz)")
+    axes.set_title(f"Leeson estimate from .noise (an estimate), {label}", fontsize=9)
+    axes.grid(True, which="both", linewidth=0.3)
+    axes.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(target)
+    print(f"wrote {target}")
+
+
 def main():
     parser = argparse.ArgumentParser(prog="plots")
     parser.add_argument("run", help="signoff output folder, such as build/signoff/dco")
@@ -68,6 +124,8 @@ def main():
     args = parser.parse_args()
     fine_steps(args.run, os.path.join(args.out, "fine_steps.png"), args.label)
     startup(args.run, os.path.join(args.out, "startup.png"), args.label)
+    frequency(args.run, os.path.join(args.out, "frequency.png"), args.label)
+    phase_noise(args.run, os.path.join(args.out, "phase_noise.png"), args.label)
 
 
 if __name__ == "__main__":

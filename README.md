@@ -27,26 +27,19 @@ without a loop.
 
 ## Results
 
-The table below is `spec/table.md` of the CI run of commit cef3eca
-(`signoff run signoff/dco.toml`, every corner: tt, slow, cold and fast), with
-its status words widened to say where the fine bank was extracted. The fine
-bank is drawn, and every bench that holds it (band, tuning, fine, settle,
-start-up, gm, counter and sequence) simulates its extracted layout. The other
-blocks are not drawn yet and are simulated from their schematics with
-estimated wire loads, which signoff's "on the schematic" says. The logic rows
-come from the Icarus testbench of the RTL. The model and flow rows were not
-built at that commit, and their figures follow the table.
-
-In that run the sequence bench was stopped by signoff's 30-minute limit on a
-run, so its three rows read "not measured" and the run's verdict was `SIGNOFF
-FAIL`. The long transients now have an hour (commit 9ef85ef). On a fresh clone of that
-commit, `signoff sim signoff/dco.toml sequence --corner tt` met all three
-sequence rows with the fine bank extracted: both counts equal the model's (15
-and 15, count error 0), GAIN_LOCK 1, and a fine range of 6.77 MHz inside 2.55
-to 15.3 MHz. That run took 31.7 CPU-minutes. The whole CI run was not repeated
-after that commit.
-In that run the row divider_rest_mismatch was missed (7 edges in one cold
-sample). It is met since the divider's pull-ups, as given below.
+The table below is `spec/table.md` of a run of `.ci/run` on a clean clone of
+commit 52906cb with an empty HOME (`signoff run signoff/dco.toml`, every
+corner: tt, slow, cold and fast), with its status words widened to say where
+the fine bank was extracted. The fine bank is drawn, and every bench that holds
+it (band, tuning, fine, settle, start-up, gm, counter, sequence and model)
+simulates its extracted layout. The other blocks are not drawn yet and are
+simulated from their schematics with estimated wire loads, which signoff's "on
+the schematic" says. The model rows come from the Python model and its block
+runs, the logic rows from the Icarus testbench of the RTL, and the flow rows
+from the stock OpenROAD flow's reports of the routed logic. That run ended in
+`SIGNOFF PASS` for both configurations: 29 of 29 rows met and the three planted
+faults caught in dco.toml, and DRC, LVS, the fine steps and the layout fault
+in fine_bank.toml. 227 tests passed, and .ci/run exited 0.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -54,80 +47,64 @@ sample). It is met since the divider's pull-ups, as given below.
 | Frequency with MSB, LSB and FINE all ones (transistors, fine bank extracted) | at least 2.48 | 2.6189 | GHz | slow | 2.6189 | 2.8887 | met, fine bank extracted, rest on the schematic |
 | Largest LSB step over the fine range, from the banks' capacitance at 2.44 GHz (transistors, fine bank extracted) | at most 1 | 0.56894 |  | fast | 0.48579 | 0.56894 | met, fine bank extracted, rest on the schematic |
 | Largest MSB step over the LSB range plus the fine range, from the banks' capacitance at 2.44 GHz (transistors, fine bank extracted) | at most 1 | 0.57675 |  | fast | 0.46962 | 0.57675 | met, fine bank extracted, rest on the schematic |
-| Smallest of the 255 fine steps, from the bank's capacitance at 2.44 GHz (fine bank extracted) | at least 10 | 21.114 | kHz | fast | 21.114 | 38.007 | met, fine bank extracted |
-| Largest of the 255 fine steps, from the bank's capacitance at 2.44 GHz (fine bank extracted) | at most 60 | 39.368 | kHz | cold | 22.082 | 39.368 | met, fine bank extracted |
-| Smallest fine step in 30 mismatch samples at typical (fine bank extracted) | at least 10 | 22.52 | kHz | tt sample 3 | 22.52 | 27.977 | met, fine bank extracted |
-| Largest fine step in 30 mismatch samples at typical (fine bank extracted) | at most 60 | 33.925 | kHz | tt sample 13 | 29.378 | 33.925 | met, fine bank extracted |
-| Time from EN to 80 % of the final differential amplitude, from seeded noise sized by .noise (transistors) | at most 200 | 57.05 | ns | slow | 49.52 | 57.05 | met, fine bank extracted, rest on the schematic |
-| Time from EN until DIV16 toggles at the tank frequency over 16, through the self-biased buffer (transistors) | at most 200 | 59.669 | ns | slow | 50.393 | 59.669 | met, fine bank extracted, rest on the schematic |
-| Phase margin of the buffer's self-bias loop, broken at its feedback resistor (transistors) | at least 45 | 67.143 | deg | cold | 67.143 | 91.658 | met on the schematic |
-| Small-signal negative conductance over the tank loss, worse band end (transistors) | at least 2 | 2.13 |  | slow sample 15 | 2.13 | 2.3566 | met, fine bank extracted, rest on the schematic |
-| Counter reading against the model's divided count over a 100 ns mask (transistors with d_cosim) | at most 1 | 0 |  | tt | 0 | 0 | met, fine bank extracted, rest on the schematic |
-| Supply power of the oscillating, dividing circuit (transistors) | at most 5 | 3.5089 | mW | tt | 3.5089 | 3.5089 | met, fine bank extracted, rest on the schematic |
-| Both counts of the estimation sequence against the model's divided counts (transistors with d_cosim) | at most 1 |  |  |  |  |  | not measured |
-| GAIN_LOCK at the end of the sequence, 1 when set (transistors with d_cosim) | at least 1 |  |  |  |  |  | not measured |
-| Tank frequency during the FINE all-high mask less that during the all-low mask, 255 fine steps of 10 to 60 kHz (transistors with d_cosim) | at least 2.55, at most 15.3 |  | MHz |  |  |  | not measured |
-| Estimated step against the true mean fine step with a mask of 2^15 reference cycles (model) | at most 3 |  | % |  |  |  | not measured |
-| Model frequency against the transistors, worst of five codes (model and transistors) | at most 0.5 |  | % |  |  |  | not measured |
-| Leeson estimate at 1 MHz offset from .noise (model, an estimate) | at most -115 |  | dBc/Hz |  |  |  | not measured (stretch) |
+| Smallest of the 255 fine steps, from the bank's capacitance at 2.44 GHz (fine bank extracted) | at least 10 | 21.114 | kHz | fast | 21.114 | 38.007 | met |
+| Largest of the 255 fine steps, from the bank's capacitance at 2.44 GHz (fine bank extracted) | at most 60 | 39.368 | kHz | cold | 22.082 | 39.368 | met |
+| Smallest fine step in 30 mismatch samples at typical (fine bank extracted) | at least 10 | 22.52 | kHz | tt sample 3 | 22.52 | 27.977 | met |
+| Largest fine step in 30 mismatch samples at typical (fine bank extracted) | at most 60 | 33.925 | kHz | tt sample 13 | 29.378 | 33.925 | met |
+| Time from EN to 80 % of the final differential amplitude, from seeded noise sized by .noise (transistors) | at most 200 | 57.169 | ns | slow | 49.58 | 57.169 | met on the schematic |
+| Time from EN until DIV16 toggles at the tank frequency over 16, through the self-biased buffer (transistors) | at most 200 | 62.081 | ns | cold | 46.17 | 62.081 | met on the schematic |
+| Phase margin of the buffer's self-bias loop, broken at its feedback resistor (transistors) | at least 45 | 66.566 | deg | cold | 66.566 | 91.658 | met on the schematic |
+| Small-signal negative conductance over the tank loss, worse band end (transistors) | at least 2 | 2.13 |  | slow sample 15 | 2.13 | 2.3566 | met on the schematic |
+| Counter reading against the model's divided count over a 100 ns mask (transistors with d_cosim) | at most 1 | 0 |  | tt | 0 | 0 | met on the schematic |
+| Supply power of the oscillating, dividing circuit (transistors) | at most 5 | 3.5302 | mW | tt | 3.5302 | 3.5302 | met on the schematic |
+| Both counts of the estimation sequence against the model's divided counts (transistors with d_cosim) | at most 1 | 0 |  | tt | 0 | 0 | met on the schematic |
+| GAIN_LOCK at the end of the sequence, 1 when set (transistors with d_cosim) | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
+| Tank frequency during the FINE all-high mask less that during the all-low mask, 255 fine steps of 10 to 60 kHz (transistors with d_cosim) | at least 2.55, at most 15.3 | 6.7853 | MHz | tt | 6.7853 | 6.7853 | met on the schematic |
+| Estimated step against the true mean fine step with a mask of 2^15 reference cycles (model) | at most 3 | 0.48437 | % | fast | 0.28069 | 0.48437 | met on the schematic |
+| Model frequency against the transistors, worst of five codes (model and transistors) | at most 0.5 | 0.41243 | % | cold | 0.2853 | 0.41243 | met on the schematic |
+| Leeson estimate at 1 MHz offset from .noise (model, an estimate) | at most -115 | -119.38 | dBc/Hz | slow | -120.85 | -119.38 | met on the schematic (stretch) |
 | Failed checks of the self-checking logic bench | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Outputs still unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Routing, DRC and antenna violations of the routed logic | at most 0 |  |  |  |  |  | not measured |
-| Worst setup slack at slow and fast with a 5 % derate | at least 0 |  | ns |  |  |  | not measured |
-| Worst hold slack at slow and fast with a 5 % derate | at least 0 |  | ns |  |  |  | not measured |
+| Routing, DRC and antenna violations of the routed logic | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Worst setup slack at slow and fast with a 5 % derate | at least 0 | 0.6898 | ns | tt | 0.6898 | 0.6898 | met |
+| Worst hold slack at slow and fast with a 5 % derate | at least 0 | 0.1669 | ns | tt | 0.1669 | 0.1669 | met |
 | Bit 7 of the fine bank, time to settle within 1 % of its capacitance step over ln(100), driver included (transistors) | at most 10 | 1.7779 | ns | slow | 1.155 | 1.7779 | met, fine bank extracted, rest on the schematic |
 | Tank frequency over DIV16 frequency, buffer and divider from a 2.4 GHz tank swing (transistors) | at least 15.99, at most 16.01 | 16 |  | slow | 16 | 16 | met on the schematic |
 | DIV16 edges after 20 ns with no tank swing, so that a stopped oscillator gives no count (transistors) | at most 0 | 0 |  | tt swing=1e-06 | 0 | 0 | met on the schematic |
-| DIV16 edges after 20 ns with no tank swing in 30 mismatch samples at typical and cold (transistors) | at most 0 | 7 |  | cold swing=1e-06 sample 21 | 0 | 7 | missed on the schematic |
-| Peak voltage on an off MSB or LSB unit's bottom plate at the top code, against the kit's 1.95 V limit for nfet_01v8 (transistors) | at most 1.95 | 1.787 | V | fast | 1.5925 | 1.787 | met, fine bank extracted, rest on the schematic |
+| DIV16 edges after 20 ns with no tank swing in 30 mismatch samples at typical and cold (transistors) | at most 0 | 0 |  | tt swing=1e-06 sample 1 | 0 | 0 | met on the schematic |
+| Peak voltage on an off MSB or LSB unit's bottom plate at the top code, against the kit's 1.95 V limit for nfet_01v8 (transistors) | at most 1.95 | 1.7871 | V | fast | 1.5925 | 1.7871 | met on the schematic |
 
-The last five rows are the project's own: settling of fine bit 7, the
-divider's ratio, the divider at rest with no tank swing at every corner and
-over mismatch, and the voltage on an off bank unit's plates.
+The phase-noise row is a stretch row and a Leeson estimate from `.noise`, since
+ngspice has no periodic noise analysis. The last five rows are the project's
+own: settling of fine bit 7, the divider's ratio, the divider at rest with no
+tank swing at every corner and over mismatch, and the voltage on an off bank
+unit's plates.
+
+The routed logic holds 1,501 cells and 442 taps, 13,400 um2 of cells on a
+34,358 um2 die (`make flow`). OpenSTA's vectorless power estimate of the logic
+is 2.29 mW at the flow's slow corner (ss_100C_1v60) and 3.29 mW at its fast one
+(ff_n40C_1v95), with both clocks always running, so it is not a measured
+workload.
 
 The drawn fine bank is signed off on its own by `signoff run
 signoff/fine_bank.toml` (DRC in the kit's KLayout deck and Magic's rules, LVS,
 and each of the 255 fine steps on the extracted array at every corner). In the
-same CI run it passed (`SIGNOFF PASS`) with steps from 21.1 kHz (fast) to
-39.4 kHz (cold) against 10 to 60 kHz, and an area of 55,233 um2
+same run it passed (`SIGNOFF PASS`), with an area of 55,233 um2
 (`fine_bank.area_um2`, 180.5 x 306.0 um). Its planted layout fault was caught.
 
 ![Drawn fine bank](doc/fine_bank_layout.png)
 
-### Figures since that run
-
-The rows below were built after commit cef3eca and have not yet been through a
-whole CI run. Each figure comes from `signoff sim signoff/dco.toml BENCH
---corner X` on the branch that built it, before the merge into commit 52906cb.
-
-| Row | Limit | Figures (tt, slow, cold, fast) | Netlist |
-|---|---|---|---|
-| step_estimate | at most 3 % | 0.289, 0.361, 0.281, 0.484 % | model, from block runs with the fine bank extracted |
-| model_agreement | at most 0.5 % | 0.351, 0.363, 0.412, 0.285 % | model against transistors, fine bank extracted |
-| phase_noise (stretch, estimate) | at most -115 dBc/Hz | -119.6, -119.4, -120.8, -119.6 dBc/Hz | model (Leeson from .noise) |
-| divider_rest_mismatch | 0 edges | 0 in 30 samples at tt and at cold | schematic |
-| divider_ratio | 15.99 to 16.01 | 16.000 at every corner | schematic |
-| flow_violations | 0 | 0 | routed logic, stock flow |
-| flow_setup | at least 0 ns | 0.69 ns (slow) | routed logic, stock flow |
-| flow_hold | at least 0 ns | 0.17 ns (fast) | routed logic, stock flow |
-
-The model bench took 5.7 to 7.6 CPU-minutes a corner and the flow 5 to 6
-minutes of wall time on two threads. The routed logic holds 1,501 cells and 442
-taps, 13,400 um2 of cells on a 34,358 um2 die. OpenSTA's vectorless power
-estimate of the logic is 2.29 mW at the flow's slow corner and 3.29 mW at its
-fast one, with both clocks always running. The planted logic fault
-count_ceiling_inclusive was caught by `signoff run signoff/dco.toml --only
-faults`. The model fault lsb_switch_on_outp moved model_agreement to 2.05,
-2.56, 2.77 and 0.66 % in signoff's runs of that fault, but the fault check's
-verdict was not reached, because its run was stopped.
-
 ### CI time
 
-That CI run took 68.5 minutes of wall time on 8 cores, against the 30 minutes
-aimed at, and the sequence run started 36 minutes in. signoff submits its runs
-in the order of the specification rows, and the locked rows of the whole-circuit
-benches come after those of the block benches, so the sequence waits for the
-start-up and counter runs. The extracted fine bank makes each transient of the
+The run on 52906cb took about 71 minutes of wall time on 8 cores (11:25 to
+12:36 by its log's time stamps), against the 30 minutes aimed at: the spec
+check took 3,533 s and the faults 713 s. The earlier run on cef3eca took 68.5
+minutes, and its sequence run started 36 minutes in. The table below is from
+that earlier run. The model bench adds 5.7 to 7.6 CPU-minutes a corner, and
+its fault as much again, and the flow 5 to 6 minutes on two threads. signoff
+submits its runs in the order of the specification rows, and the locked rows of
+the whole-circuit benches come after those of the block benches, so the
+sequence waits for the start-up and counter runs. The extracted fine bank makes each transient of the
 whole tank 2 to 3.5 times slower than on the schematic, even with KLU. The CPU
 time of each bench is taken from the time stamps of its ngspice deck and log in
 `build/signoff/dco/spec`, one thread a run, on a machine running both
