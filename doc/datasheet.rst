@@ -3,11 +3,15 @@ mustune-dco datasheet
 
 mustune-dco is a 2.4 GHz LC digitally controlled oscillator in SKY130 for the
 FSK transmitter of a low-power radio. A complementary cross-coupled core drives
-a tank of an external-to-core 4.0 nH coil and three capacitor banks. A 4-bit
+a tank of an off-core 4.0 nH coil (Q of 10) and three capacitor banks. A 4-bit
 MSB bank and a 5-bit LSB bank of switched MIM pairs set the channel, and an
-8-bit fine bank of identical MOS-gate units sets the data deviation. The IP
-measures its own fine step, so that you can set the fine code for a given
+8-bit fine bank of identical MOS-gate units sets the data deviation. A buffer
+and a TSPC divide-by-16 feed a 17-bit counter. The IP measures its own fine
+step with that counter, so that your modem can set the fine code for a given
 deviation without a loop.
+
+The IP runs from one 1.7 to 1.9 V supply over -10 to 85 C and draws about
+3.5 mW at typical while it oscillates and divides.
 
 Ports
 -----
@@ -19,9 +23,9 @@ VDD, VSS            supply     1.7 to 1.9 V, one supply for analog and logic
 EN                  input      Enables the core's tail current
 IBIAS               input      25 uA drawn out of the pin by the chip's bias generator
 OUTP, OUTN          output     Tank nodes, to a PA driver of at most 30 fF a side
-MSB<3:0>            input      Coarse bank, 16 LSB steps each
+MSB<3:0>            input      Coarse bank, one MSB step is about 16 LSB steps
 LSB<4:0>            input      Medium bank
-FINE_IN<7:0>        input      Fine code when no estimation runs
+FINE_IN<7:0>        input      Fine code, which the bank follows while no estimation runs
 REF                 input      40 MHz reference clock
 RST_N               input      Asynchronous reset of the logic, active low
 START               input      A rising edge starts one estimation, or restarts one under way
@@ -29,181 +33,174 @@ MASK_CYCLES<15:0>   input      Mask length T in REF cycles, 1 to 32768
 DELTA_N<17:0>       output     Signed count difference N_max - N_min of the last estimation
 GAIN_LOCK           output     The last estimation completed with plausible counts
 EST_ERROR           output     The last estimation failed
-DIV16               output     Divided clock
+DIV16               output     Tank frequency divided by 16
 ==================  =========  ===============================================================
 
-Every code raises the frequency as it rises.
+Every code raises the frequency as it rises. The logic also brings out COUNT,
+OVERFLOW and CNT_MASK for test.
 
-Frequency control
------------------
+Operation
+---------
 
-The frequency is set by MSB, LSB and FINE together. The figures in this
-section come from the tuning, fine and settle benches of the CI run of commit
-cef3eca, with the fine bank's extracted layout and the other blocks on their
-schematics with estimated wire loads. An MSB step is about 44 MHz, an LSB step
-at most 3.8 MHz and a fine step about 29 kHz at typical, so each bank's step
-lies within the range of the banks below it. The fine range is 255 steps,
-7.4 MHz at typical and 5.4 to 9.8 MHz over the capacitor corners.
+Start-up
+~~~~~~~~
 
-A fine unit couples a 1 x 1 um MIM from the tank to its own gate node, which
-is held near VDD by a 40 kohm resistor and carries a 53 fF shunt MIM. The
-gate's nfet has its source and drain on the bit's line. A line at 0 V inverts
-the channel and a line at VDD only depletes it, so the unit's capacitance, and
-the frequency, moves by one step. A line driver inside the IP drives each line.
-Bit 7 settles on the bank's capacitance with a time constant of about 1.3 ns
-at typical (t99 over ln 100), within the 10 ns budget that 1 Mb/s direct modulation needs.
+Apply VDD and IBIAS, then raise EN. The tank reaches 80 % of its final swing
+within 58 ns at every corner, and DIV16 runs at the tank frequency over
+16 within 63 ns (see the electrical characteristics). With no tank swing, as
+with EN low, DIV16 stays still, so a stopped oscillator gives no count.
 
-Gain estimation
----------------
+Setting the channel
+~~~~~~~~~~~~~~~~~~~
 
-After a rising edge of START (synchronised to REF), the logic clears both
-flags, captures MASK_CYCLES, and then:
+The channel is set by MSB, LSB and FINE_IN together. In the model of the CI
+run named under Electrical characteristics, an MSB step at typical is 28 to 51
+MHz, an LSB step 1.5 to 3.6 MHz and a fine step about 28 kHz, all growing with
+the frequency. Each bank's step lies inside the range of the banks below it, so every
+frequency from 2.40 to 2.48 GHz can be reached at every corner. The code that
+gives a channel moves with process, supply and temperature by about seven MSB
+steps (see the plot of frequency against code), so it must come from your
+radio's frequency loop or a count against REF, not from a fixed table. Keep
+FINE_IN near 128 when you choose MSB and LSB, so that the fine range is free
+on both sides for the deviation.
 
-1. Drives FINE all high and waits SETTLE REF cycles (8 in the product, 4 in
-   the transistor testbenches).
+Direct modulation
+~~~~~~~~~~~~~~~~~
+
+Once the channel is set, you modulate the carrier by stepping FINE_IN up and
+down from its centre code. FINE_IN passes through one boundary cell
+(sky130_fd_sc_hd__buf_1) a bit and a line driver inside the IP. The largest
+bit settles on the bank with a time constant of at most 1.8 ns, so a new
+symbol is within 1 % of its frequency step after 8.2 ns at most, well inside a
+1 Mb/s symbol. On the extracted array the 255 steps differ by about 4 % at
+typical (28.6 to 29.8 kHz), so the deviation is the mean step times the code
+offset to that accuracy.
+
+Estimating the fine step
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The fine step depends on process and temperature by about a factor of two (21
+to 39 kHz over the corners), so you measure it on the part. Set MSB and LSB
+for the channel, set MASK_CYCLES to T (32768 for the full accuracy), and raise
+START. After START is synchronised to REF, the logic clears both flags,
+captures MASK_CYCLES, and then:
+
+1. Drives FINE all high and waits SETTLE REF cycles (8).
 2. Opens the counter for exactly T REF cycles, waits 3 more, and takes the
-   count as N_max.
+   count of DIV16 edges as N_max.
 3. Drives FINE all low, waits SETTLE cycles, counts for T cycles, waits 3, and
    takes N_min.
 4. Sets DELTA_N = N_max - N_min and raises exactly one of GAIN_LOCK and
    EST_ERROR. FINE then follows FINE_IN again.
 
-The estimated mean fine step is 16·DELTA_N/(255·T/40 MHz). An estimation takes
-2·(SETTLE + T + 3) REF cycles plus the START synchroniser. With T = 2^15 that
-is about 1.6 ms.
+An estimation takes 2·(SETTLE + T + 3) REF cycles plus the START synchroniser,
+about 1.64 ms with T = 2^15. FINE swings over its whole range during that time,
+so keep the power amplifier off.
+
+The mean fine step at the channel's code is
+
+   step = 16 · DELTA_N · f_REF / (255 · T)
+
+with f_REF = 40 MHz. The step grows with the cube of the frequency, so a step
+measured on one channel is 1 % off on a channel about 8 MHz away. Run the
+estimation again whenever the channel moves by more than about 8 MHz.
+
+Using DELTA_N
+~~~~~~~~~~~~~
+
+The fine code offset for a deviation Δf is
+
+   codes = Δf / step = Δf · 255 · T / (16 · DELTA_N · f_REF)
+
+For example, the model at typical puts the estimation code (MSB 9, LSB 19) at
+2.440 GHz, where T = 32768 gives DELTA_N = 369. The step is then 16 · 369 ·
+40 MHz / (255 · 32768) = 28.26 kHz, against a true mean step of 28.35 kHz,
+and a deviation of 250 kHz needs 250 / 28.26 = 8.85 codes. You would send
+FINE_IN = 128 + 9 for a one and 128 - 9 for a zero, and the remaining 0.15
+code is the deviation error, unless a delta-sigma dither of the fine bank
+takes it up.
+
+Flags and error cases
+~~~~~~~~~~~~~~~~~~~~~
 
 EST_ERROR rises when T is 0 or above 2^15, when the counter overflows, when
 either count lies outside T·[1.9, 3.0] GHz / 640 MHz, or when T is at least
 2^12 and DELTA_N is not positive. Every wait is counted in REF cycles, so a
-stopped oscillator cannot hang the sequence. A short mask is legal, but DELTA_N
-then carries about one count of quantisation, and an estimate within 3 % of
-the mean step needs T of at least 2^14.
+stopped oscillator cannot hang the sequence, and ends it in EST_ERROR. A short
+mask is legal, but DELTA_N then carries about one count of quantisation, and
+an estimate within 3 % of the mean step needs T of at least 2^14.
 
 Note that the flags of the previous estimation stay valid for 2 to 3 REF
 cycles after START rises. Hold START high and low for at least 2 REF cycles
 each, and wait for both flags to be low before you wait for the result. A
 START held high through reset starts nothing, and so does a START that stays
-high after an estimation.
+high after an estimation. A rising edge of START during an estimation restarts
+it, and RST_N returns FINE to FINE_IN.
 
-Results
--------
+Electrical characteristics
+--------------------------
 
-The figures below come from the CI run of commit cef3eca at the corners tt
-(1.8 V, 27 C), slow (ss, 1.7 V, 85 C, res and cap high), cold (ss, 1.7 V, -10
-C, res and cap high) and fast (ff, 1.9 V, -10 C, res and cap low). Where the
-last column says "extracted", the bench holds the fine bank's extracted layout
-and the other blocks' schematics with estimated wire loads. Where it says
-"schematic", no drawn block takes part. In that run the sequence bench was
-stopped by signoff's 30-minute limit on a run. Its figures come from
-``signoff sim signoff/dco.toml sequence --corner tt`` on commit 9ef85ef, which
-gives that run an hour. The model's and the divider's later figures are in
-the README, from single bench runs, not from a whole CI run.
+The table below comes from spec/values.csv of the CI run of commit cf5414e on a
+clean clone, at the corners tt (tt, 1.8 V, 27 C), slow (ss, 1.7 V, 85 C,
+resistors and capacitors high), cold (ss, 1.7 V, -10 C, resistors and
+capacitors high) and fast (ff, 1.9 V, -10 C, resistors and capacitors low).
+Min and max are over the corners, Typ is at tt, and Mismatch gives the range
+over the fixed-seed mismatch samples where they were run. In the Netlist
+column, "extracted" is the fine bank's extracted layout alone, "fine bank
+extracted" is the whole circuit with that layout and every other block on its
+schematic with estimated wire loads, "schematic" means that no drawn block
+takes part, and "model" is the Python model fed by block runs on that same
+netlist. The phase noise is a Leeson estimate from a ``.noise`` run at the
+operating point, because ngspice has no periodic noise analysis.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 36 18 18 16 12
+.. include:: characteristics.rst
 
-   * - Figure
-     - Worst
-     - Where
-     - Limit
-     - Netlist
-   * - Frequency at the all-zero code
-     - 2.240 GHz
-     - fast
-     - 2.40 GHz max
-     - extracted
-   * - Frequency at the all-ones code
-     - 2.619 GHz
-     - slow
-     - 2.48 GHz min
-     - extracted
-   * - Fine step, smallest
-     - 21.1 kHz
-     - fast
-     - 10 kHz min
-     - extracted
-   * - Fine step, largest
-     - 39.4 kHz
-     - cold
-     - 60 kHz max
-     - extracted
-   * - Fine step over 30 mismatch samples
-     - 22.5 to 33.9 kHz
-     - tt
-     - 10 to 60 kHz
-     - extracted
-   * - Largest LSB step over the fine range
-     - 0.57
-     - fast
-     - 1 max
-     - extracted
-   * - Largest MSB step over LSB and fine
-     - 0.58
-     - fast
-     - 1 max
-     - extracted
-   * - Start-up to 80 % amplitude
-     - 57.1 ns
-     - slow
-     - 200 ns max
-     - extracted
-   * - DIV16 at the right rate after EN
-     - 59.7 ns
-     - slow
-     - 200 ns max
-     - extracted
-   * - Negative conductance over tank loss
-     - 2.13
-     - slow, 30 samples
-     - 2 min
-     - extracted
-   * - Buffer bias loop phase margin
-     - 67.1 deg
-     - cold
-     - 45 deg min
-     - schematic
-   * - Counter against the model count
-     - 0
-     - every corner
-     - 1 max
-     - extracted
-   * - Supply power
-     - 3.51 mW
-     - tt
-     - 5 mW max
-     - extracted
-   * - Both counts of the sequence against the model
-     - 0 (15 and 15)
-     - tt, 9ef85ef
-     - 1 max
-     - extracted
-   * - Fine range in the estimation sequence
-     - 6.77 MHz
-     - tt, 9ef85ef
-     - 2.55 to 15.3 MHz
-     - extracted
-   * - Bit 7 settling time constant
-     - 1.78 ns
-     - slow
-     - 10 ns max
-     - extracted
-   * - DIV16 edges with no tank swing
-     - 0
-     - every corner
-     - 0 max
-     - schematic
-   * - DIV16 edges with no tank swing, 30 samples
-     - 7 (missed)
-     - cold, sample 21
-     - 0 max
-     - schematic
+The model bench of the same run gives these figures at the estimation code of
+each corner (``spec/model/CORNER/command.log``).
 
-The last row is from the run on cef3eca. Since then each divider stage has a
-weak pull-up, and the divider bench gave no edge with no tank swing in 30
-samples at tt and at cold. About 0.2 % of parts at cold can still count 1 to
-3 edges in 40 ns with a stopped tank (a screen of 3000 operating points), a
-rate far below the count floor, so such an estimation ends in EST_ERROR.
+======  ===========  =========  =========  =======  ==========  ======  ======  =====  =====  ==========
+Corner  MSB, LSB     Frequency  True step  DELTA_N  Estimated   Error   Noise   Q      Swing  At 1 MHz
+                     (GHz)      (kHz)               step (kHz)  (%)     factor         (V)    (dBc/Hz)
+======  ===========  =========  =========  =======  ==========  ======  ======  =====  =====  ==========
+tt      9, 19        2.4399     28.34      369      28.26       -0.29   8.23    9.08   1.13   -119.6
+slow    13, 8        2.4395     37.44      487      37.30       -0.36   7.43    9.08   1.14   -119.4
+cold    11, 27       2.4397     37.48      488      37.38       -0.28   7.82    9.10   1.18   -120.8
+fast    5, 29        2.4400     20.96      275      21.06       +0.48   9.29    9.11   1.11   -119.6
+======  ===========  =========  =========  =======  ==========  ======  ======  =====  =====  ==========
+
+The estimation code is the one the model bench picks with FINE = 128 inside
+2.40 to 2.48 GHz. DELTA_N is taken at the worst divider phase at the mask's
+start with T = 2^15, and the true step is (f(255) - f(0)) / 255 at that code
+from the model's frequencies. Q is the tank's loaded Q, and the swing is the
+differential peak from the model bench's transients at that frequency.
+
+Typical curves
+--------------
+
+Every plot below is made by ``tools/plots.py`` from the CI run of commit cf5414e
+(``python3 tools/plots.py build/signoff/dco --label ...``). The first gives the
+model's frequency over the coarse code at every corner, with the transistors'
+frequency at the model bench's six codes as circles. The shaded band is 2.40 to
+2.48 GHz.
+
+.. image:: frequency.png
+
+Each of the 255 fine steps from the extracted array's capacitance at 2.44 GHz,
+at every corner and in 30 mismatch samples at typical. The slow and cold steps
+lie on top of each other near 38 kHz.
+
+.. image:: fine_steps.png
+
+The tank swing and DIV16 after EN rises at 10 ns, at typical, with the fine
+bank extracted:
+
+.. image:: startup.png
+
+The Leeson estimate against offset at the estimation code of each corner. It
+holds only the 1/f^2 region of the core's white noise, so below about 100 kHz
+the true phase noise will be higher.
+
+.. image:: phase_noise.png
 
 Fine bank layout
 ----------------
@@ -212,8 +209,8 @@ The fine bank is the one block drawn so far. It is built from
 ``layout/fine_bank.tcl`` by ``make layout`` and signed off on its own with
 ``signoff run signoff/fine_bank.toml``, which checks DRC with the kit's
 KLayout deck and Magic's full rules, LVS against the schematic, and every fine
-step on the extracted array. The whole-circuit figures under Results still
-come from the schematic.
+step on the extracted array. Every bench of the dco configuration that holds
+the fine bank simulates that extracted array.
 
 Every unit is the same 9 x 9 um cell. The 5 x 5 um shunt MIM sits on metal3
 and metal4 above the 4 x 2 um gate device and the 40 kohm resistor, which is
@@ -249,13 +246,11 @@ OUTP          metal4   Right edge, outside OUTN
 
 The figures below come from ``signoff run signoff/fine_bank.toml -j 1`` of
 commit bfb2e42, on the extracted array (capacitance only) at every corner. The
-run passed, and took 6.0 minutes of wall time with one simulation at a time
-(3.4 minutes with ``-j 2`` on the commit before), of which the extraction for
-LVS and for simulation took about 10 s each. The tank loads are read from the
-netlist of ``signoff extract signoff/fine_bank.toml fine_bank``. The extracted
-step is about 10 % above the schematic's 26 kHz at typical, because the series
-MIM's top plate and the rail couple 0.38 fF onto each gate node. The extracted
-netlist holds 6,644 capacitors.
+tank loads are read from the netlist of ``signoff extract
+signoff/fine_bank.toml fine_bank``. The extracted step is about 10 % above the
+schematic's 26 kHz at typical, because the series MIM's top plate and the rail
+couple 0.38 fF onto each gate node. The extracted netlist holds 6,644
+capacitors.
 
 =====================================  ==============================  ==============
 Figure                                 Value                           Limit
@@ -271,24 +266,21 @@ Tank wiring to VSS, VDD, lines         121 fF on OUTP, 123 fF on OUTN
 OUTP to OUTN                           2.9 fF
 =====================================  ==============================  ==============
 
-``signoff sim signoff/dco.toml fine --corner slow`` on commit bfb2e42 gave the
-same ``c_diff`` of 530.4 fF, and its 30 mismatch samples at slow gave steps
-from 30.2 to 44.6 kHz. The band was run on commit 1909d81, whose array gave
-532.7 fF: ``signoff sim signoff/dco.toml band --corner slow`` put the all-ones
-code at 2.616 GHz against the 2.48 GHz limit, and the all-zero code at 1.967
-GHz. Note that the fine bench reads the current of OUTP alone, so ``c_diff``
-holds OUTP's wiring, which the layout keeps equal to OUTN's.
+Note that the fine bench reads the current of OUTP alone, so ``c_diff`` holds
+OUTP's wiring, which the layout keeps equal to OUTN's.
 
 .. image:: fine_bank_layout.png
 
-Plots
------
+Limitations
+-----------
 
-The two plots below come from the CI run of commit cef3eca at typical, with
-the fine bank extracted (``python3 tools/plots.py build/signoff/dco``). The
-first gives each of the 255 fine steps, and the second the tank swing and
-DIV16 after EN rises at 10 ns.
-
-.. image:: fine_steps.png
-
-.. image:: startup.png
+- Only the fine bank is drawn. The core, the MSB and LSB banks, the buffer and
+  the divider are simulated from their schematics with estimated wire loads,
+  so the band, start-up and power figures will move once they are drawn.
+- The phase noise is an estimate (see above).
+- The transient of FINE stepping across its carry (118 to 138) is not yet
+  characterised, so a glitch in frequency at the carry during modulation is
+  not bounded by any figure here.
+- At cold, about 0.2 % of parts can count 1 to 3 DIV16 edges in 40 ns with a
+  stopped tank, from a screen of 3000 operating points of the divider. That is
+  far below the count floor, so such an estimation still ends in EST_ERROR.

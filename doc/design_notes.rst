@@ -573,6 +573,25 @@ Count ceiling not covered by the logic bench
    counts. Each case also checks that its counts are the intended ones. The
    slip is the planted fault ``count_ceiling_inclusive``.
 
+CI wall time
+   CI on 8 cores was aimed at 30 minutes, and these attempts were made at it.
+
+   1. The whole-circuit benches were listed first in ``signoff/dco.toml``. The
+      first cut's CI took 31.1 minutes before and after, because signoff
+      orders its runs by the specification rows.
+   2. The two configurations run side by side, so the fine bank's own run
+      (about 3 minutes) costs no wall time.
+   3. KLU in the band, counter, sequence and start-up decks cut the band deck's
+      8 ns cut at slow from 72.8 to 44.4 s on the extracted array. CI on
+      cef3eca then took 68.5 minutes, and on a clean clone of cf5414e, with the
+      model bench, the flow and three faults added, 56 minutes.
+
+   The run on cf5414e holds 275 CPU-minutes of benches and 22 of faults, so 8
+   cores cannot finish it in under 37 minutes. Reaching 30 needs at least a fifth
+   less CPU time and no core left waiting. The start-up and counter
+   transients are the likeliest place, at 104 CPU-minutes over four corners on
+   the extracted array.
+
 Tank model
 ----------
 

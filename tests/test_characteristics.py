@@ -35,3 +35,9 @@ def test_garbled_value_fails(tmp_path):
     broken.write_text(open(CASE).read().replace("2.3,GHz", "2.3x,GHz"))
     with pytest.raises(ValueError):
         characteristics.read_values(str(broken))
+
+
+def test_typical_alone_and_samples_at_two_corners():
+    lines = characteristics.table(characteristics.read_limits(ROOT), characteristics.read_values(CASE))
+    assert cells(lines, "Supply power")[:5] == ["", "3.5", "", "", "max 5"]
+    assert cells(lines, "DIV16 edges with no tank swing")[3:5] == ["0 to 2 (2 at tt and cold)", "max 0, missed"]

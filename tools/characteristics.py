@@ -101,13 +101,17 @@ def table(limits, values):
         samples = [value for _, sampled, value, _ in records if sampled]
         typical = [value for corner, sampled, value, _ in records if corner == "tt" and not sampled]
         if samples:
-            where = records[0][0]
+            where = " and ".join(dict.fromkeys(corner for corner, sampled, _, _ in records if sampled))
             spread = f"{number(min(samples))} to {number(max(samples))} ({len(samples)} at {where})"
         else:
             spread = ""
         limit = limit_text(limits[name])
         if not met(limits[name], corners + samples):
             limit += ", missed"
+
+        # Give a figure taken at typical alone as Typ only
+        if corners and all(corner == "tt" for corner, sampled, _, _ in records if not sampled):
+            corners = []
         cells = [
             parameter,
             number(min(corners)) if corners else "",

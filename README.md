@@ -28,7 +28,7 @@ without a loop.
 ## Results
 
 The table below is `spec/table.md` of a run of `.ci/run` on a clean clone of
-commit 52906cb with an empty HOME (`signoff run signoff/dco.toml`, every
+commit cf5414e with an empty HOME (`signoff run signoff/dco.toml`, every
 corner: tt, slow, cold and fast), with its status words widened to say where
 the fine bank was extracted. The fine bank is drawn, and every bench that holds
 it (band, tuning, fine, settle, start-up, gm, counter, sequence and model)
@@ -96,57 +96,63 @@ same run it passed (`SIGNOFF PASS`), with an area of 55,233 um2
 
 ### CI time
 
-The run on 52906cb took about 71 minutes of wall time on 8 cores (11:25 to
-12:36 by its log's time stamps), against the 30 minutes aimed at: the spec
-check took 3,533 s and the faults 713 s. The earlier run on cef3eca took 68.5
-minutes, and its sequence run started 36 minutes in. The table below is from
-that earlier run. The model bench adds 5.7 to 7.6 CPU-minutes a corner, and
-its fault as much again, and the flow 5 to 6 minutes on two threads. signoff
-submits its runs in the order of the specification rows, and the locked rows of
-the whole-circuit benches come after those of the block benches, so the
-sequence waits for the start-up and counter runs. The extracted fine bank makes each transient of the
-whole tank 2 to 3.5 times slower than on the schematic, even with KLU. The CPU
-time of each bench is taken from the time stamps of its ngspice deck and log in
-`build/signoff/dco/spec`, one thread a run, on a machine running both
-configurations.
+The run on cf5414e took 56 minutes of wall time on 8 cores (15:51 to 16:47 by
+its log's time stamps), against the 30 minutes aimed at. The spec check took
+2,661 s and the faults 671 s, most of it the model bench of the fault
+lsb_switch_on_outp at every corner. The run on 52906cb, with the same circuits
+and benches, took about 71 minutes on a machine that was running other work.
+The CPU time of each bench below is taken from the time stamps of the files in
+each run's folder in `build/signoff/dco/spec`, one thread a run.
 
-| Bench | Runs | CPU minutes | Longest run (minutes) |
-|---|---|---|---|
-| startup | 4 | 89.0 | 22.9 |
-| counter | 4 | 87.4 | 24.4 |
-| band | 4 | 66.2 | 17.7 |
-| fine (4 corners and 30 samples) | 34 | 62.7 | 2.7 |
-| sequence | 1 | 30.0 | 30.0 (stopped; 31.7 alone on 9ef85ef) |
-| settle | 4 | 17.8 | 4.7 |
-| gm (30 samples at slow) | 30 | 13.8 | 1.2 |
-| divider (4 corners, 60 samples and 4 at rest) | 68 | 8.1 | 0.2 |
-| tuning, loop | 8 | 3.2 | 0.8 |
-| Total | 157 | 378.2 | |
+| Bench | Runs | CPU minutes | Longest run (minutes) | First run started (minutes in) |
+|---|---|---|---|---|
+| counter | 4 | 54.3 | 16.4 | 14 |
+| startup | 4 | 49.2 | 12.8 | 11 |
+| fine (4 corners and 30 samples) | 34 | 46.2 | 2.0 | 1 |
+| band | 4 | 42.0 | 11.2 | 0 |
+| model | 4 | 25.7 | 7.1 | 23 |
+| sequence | 1 | 21.2 | 21.2 | 23 |
+| settle | 4 | 12.9 | 3.3 | 29 |
+| gm (30 samples at slow) | 30 | 8.1 | 0.3 | 12 |
+| divider (4 corners, 60 samples and 4 at rest) | 68 | 7.9 | 0.2 | 30 |
+| flow | 1 | 5.1 | 5.1 | 26 |
+| tuning, loop, logic | 9 | 2.6 | 0.7 | 0 |
+| Total | 163 | 275.2 | | |
 
-The fine bank's own configuration took about 4.6 minutes beside it, of which
-the extraction for LVS and for simulation took 16 s each.
+The faults added 21.9 CPU-minutes, so the run holds about 297 CPU-minutes,
+and 8 cores cannot finish it in under 37 minutes even if no core ever waits.
+signoff submits its runs in the order of the specification rows, and the
+locked rows of the whole-circuit benches come after those of the block
+benches, so the sequence starts 23 minutes in. The extracted fine bank makes
+each transient of the whole tank 2 to 3.5 times slower than on the schematic,
+even with KLU. The fine bank's own configuration took about 3 minutes beside
+it.
 
 ## Getting started
 
 The project needs the `signoff` command (the project's sign-off, installed on
 the design machines), ngspice 45 with XSPICE `d_cosim` and its Icarus bridge,
-xschem, Magic, Icarus Verilog, Yosys and the sky130A PDK under `$PDK_ROOT`. Only a
-run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
+xschem, Magic, KLayout, Icarus Verilog, Yosys, OpenROAD with its stock flow
+under `$FLOW_HOME`, and the sky130A PDK under `$PDK_ROOT`. Only a run whose last
+line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
 every failure stands on the pending list, `signoff/pending`.
 
 On a fresh machine these two commands do all the set-up:
 
 | Command | What it does |
 |---|---|
-| `make run` | Installs the Python packages, netlists the schematics, builds the logic, draws the fine bank, and runs the whole circuit with its logic through one estimation at typical, printing its figures (about 32 minutes on one core) |
+| `make run` | Installs the Python packages, netlists the schematics, builds the logic, draws the fine bank, and runs the whole circuit with its logic through one estimation at typical, printing the step estimate and the flags in words (about 35 minutes on one core) |
 | `make test` | Installs the Python packages, builds everything, and runs the tests (`python3 -m pytest -q tests`) |
 
 `make signoff` runs every check of `signoff/dco.toml` and
 `signoff/fine_bank.toml` at every corner, which is what CI does (`bash
 .ci/run`). `make crossings` runs the block benches once at the crossings of
 supply, temperature and process that CI's corners leave out
-(`crossings/dco_crossings.toml`, outside CI), and `make layout-picture` redraws
-the picture of the fine bank.
+(`crossings/dco_crossings.toml`, outside CI), and `make flow` places and routes
+the logic with the kit's stock OpenROAD flow. `make layout-picture` redraws the
+picture of the fine bank, and `python3 tools/plots.py build/signoff/dco --label
+RUN` redraws the datasheet's plots from a whole run (it needs matplotlib, which
+CI does not install).
 
 ## Contents
 
@@ -158,9 +164,10 @@ the picture of the fine bank.
 | `rtl/` | Logic in SystemVerilog: mask_gen, counter, estimator, the top dco_logic and the co-simulation top |
 | `benches/` | ngspice testbenches and the logic testbench |
 | `measure/` | Post-processing of the benches (frequency, bank steps, counts, start-up, settling) |
-| `model/` | Python model (count quantisation so far) |
+| `model/` | Python model of the tank, the banks, the count, the step estimate and the Leeson estimate, and the model bench |
+| `flow/` | Settings, constraints and script of the logic's run through the stock OpenROAD flow |
 | `signoff/` | Sign-off configurations of the DCO and the drawn fine bank, the locked limits and the pending list |
 | `crossings/` | Configuration of the crossings run outside CI |
 | `doc/` | Datasheet, design review and design notes |
 | `tests/` | Tests of the measurements and the model, their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
-| `tools/` | Datasheet plots and the picture of the drawn fine bank |
+| `tools/` | Datasheet plots and characteristics table, the picture of the drawn fine bank, and the summary that `make run` prints |
