@@ -39,7 +39,7 @@ runs, the logic rows from the Icarus testbench of the RTL, and the flow rows
 from the stock OpenROAD flow's reports of the routed logic. That run ended in
 `SIGNOFF PASS` for both configurations: 29 of 29 rows met and the three planted
 faults caught in dco.toml, and DRC, LVS, the fine steps and the layout fault
-in fine_bank.toml. 227 tests passed, and .ci/run exited 0.
+in fine_bank.toml. 228 tests passed, and .ci/run exited 0.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -47,22 +47,22 @@ in fine_bank.toml. 227 tests passed, and .ci/run exited 0.
 | Frequency with MSB, LSB and FINE all ones (transistors, fine bank extracted) | at least 2.48 | 2.6189 | GHz | slow | 2.6189 | 2.8887 | met, fine bank extracted, rest on the schematic |
 | Largest LSB step over the fine range, from the banks' capacitance at 2.44 GHz (transistors, fine bank extracted) | at most 1 | 0.56894 |  | fast | 0.48579 | 0.56894 | met, fine bank extracted, rest on the schematic |
 | Largest MSB step over the LSB range plus the fine range, from the banks' capacitance at 2.44 GHz (transistors, fine bank extracted) | at most 1 | 0.57675 |  | fast | 0.46962 | 0.57675 | met, fine bank extracted, rest on the schematic |
-| Smallest of the 255 fine steps, from the bank's capacitance at 2.44 GHz (fine bank extracted) | at least 10 | 21.114 | kHz | fast | 21.114 | 38.007 | met |
-| Largest of the 255 fine steps, from the bank's capacitance at 2.44 GHz (fine bank extracted) | at most 60 | 39.368 | kHz | cold | 22.082 | 39.368 | met |
-| Smallest fine step in 30 mismatch samples at typical (fine bank extracted) | at least 10 | 22.52 | kHz | tt sample 3 | 22.52 | 27.977 | met |
-| Largest fine step in 30 mismatch samples at typical (fine bank extracted) | at most 60 | 33.925 | kHz | tt sample 13 | 29.378 | 33.925 | met |
-| Time from EN to 80 % of the final differential amplitude, from seeded noise sized by .noise (transistors) | at most 200 | 57.169 | ns | slow | 49.58 | 57.169 | met on the schematic |
-| Time from EN until DIV16 toggles at the tank frequency over 16, through the self-biased buffer (transistors) | at most 200 | 62.081 | ns | cold | 46.17 | 62.081 | met on the schematic |
+| Smallest of the 255 fine steps, from the bank's capacitance at 2.44 GHz (fine bank extracted) | at least 10 | 21.114 | kHz | fast | 21.114 | 38.007 | met, extracted |
+| Largest of the 255 fine steps, from the bank's capacitance at 2.44 GHz (fine bank extracted) | at most 60 | 39.368 | kHz | cold | 22.082 | 39.368 | met, extracted |
+| Smallest fine step in 30 mismatch samples at typical (fine bank extracted) | at least 10 | 22.52 | kHz | tt sample 3 | 22.52 | 27.977 | met, extracted |
+| Largest fine step in 30 mismatch samples at typical (fine bank extracted) | at most 60 | 33.925 | kHz | tt sample 13 | 29.378 | 33.925 | met, extracted |
+| Time from EN to 80 % of the final differential amplitude, from seeded noise sized by .noise (transistors) | at most 200 | 57.169 | ns | slow | 49.58 | 57.169 | met, fine bank extracted, rest on the schematic |
+| Time from EN until DIV16 toggles at the tank frequency over 16, through the self-biased buffer (transistors) | at most 200 | 62.081 | ns | cold | 46.17 | 62.081 | met, fine bank extracted, rest on the schematic |
 | Phase margin of the buffer's self-bias loop, broken at its feedback resistor (transistors) | at least 45 | 66.566 | deg | cold | 66.566 | 91.658 | met on the schematic |
-| Small-signal negative conductance over the tank loss, worse band end (transistors) | at least 2 | 2.13 |  | slow sample 15 | 2.13 | 2.3566 | met on the schematic |
-| Counter reading against the model's divided count over a 100 ns mask (transistors with d_cosim) | at most 1 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Supply power of the oscillating, dividing circuit (transistors) | at most 5 | 3.5302 | mW | tt | 3.5302 | 3.5302 | met on the schematic |
-| Both counts of the estimation sequence against the model's divided counts (transistors with d_cosim) | at most 1 | 0 |  | tt | 0 | 0 | met on the schematic |
-| GAIN_LOCK at the end of the sequence, 1 when set (transistors with d_cosim) | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
-| Tank frequency during the FINE all-high mask less that during the all-low mask, 255 fine steps of 10 to 60 kHz (transistors with d_cosim) | at least 2.55, at most 15.3 | 6.7853 | MHz | tt | 6.7853 | 6.7853 | met on the schematic |
-| Estimated step against the true mean fine step with a mask of 2^15 reference cycles (model) | at most 3 | 0.48437 | % | fast | 0.28069 | 0.48437 | met on the schematic |
-| Model frequency against the transistors, worst of five codes (model and transistors) | at most 0.5 | 0.41243 | % | cold | 0.2853 | 0.41243 | met on the schematic |
-| Leeson estimate at 1 MHz offset from .noise (model, an estimate) | at most -115 | -119.38 | dBc/Hz | slow | -120.85 | -119.38 | met on the schematic (stretch) |
+| Small-signal negative conductance over the tank loss, worse band end (transistors) | at least 2 | 2.13 |  | slow sample 15 | 2.13 | 2.3566 | met, fine bank extracted, rest on the schematic |
+| Counter reading against the model's divided count over a 100 ns mask (transistors with d_cosim) | at most 1 | 0 |  | tt | 0 | 0 | met, fine bank extracted, rest on the schematic |
+| Supply power of the oscillating, dividing circuit (transistors) | at most 5 | 3.5302 | mW | tt | 3.5302 | 3.5302 | met, fine bank extracted, rest on the schematic |
+| Both counts of the estimation sequence against the model's divided counts (transistors with d_cosim) | at most 1 | 0 |  | tt | 0 | 0 | met, fine bank extracted, rest on the schematic |
+| GAIN_LOCK at the end of the sequence, 1 when set (transistors with d_cosim) | at least 1 | 1 |  | tt | 1 | 1 | met, fine bank extracted, rest on the schematic |
+| Tank frequency during the FINE all-high mask less that during the all-low mask, 255 fine steps of 10 to 60 kHz (transistors with d_cosim) | at least 2.55, at most 15.3 | 6.7853 | MHz | tt | 6.7853 | 6.7853 | met, fine bank extracted, rest on the schematic |
+| Estimated step against the true mean fine step with a mask of 2^15 reference cycles (model) | at most 3 | 0.48437 | % | fast | 0.28069 | 0.48437 | met, fine bank extracted, rest on the schematic |
+| Model frequency against the transistors, worst of five codes (model and transistors) | at most 0.5 | 0.41243 | % | cold | 0.2853 | 0.41243 | met, fine bank extracted, rest on the schematic |
+| Leeson estimate at 1 MHz offset from .noise (model, an estimate) | at most -115 | -119.38 | dBc/Hz | slow | -120.85 | -119.38 | met, fine bank extracted, rest on the schematic (stretch) |
 | Failed checks of the self-checking logic bench | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Outputs still unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Routing, DRC and antenna violations of the routed logic | at most 0 | 0 |  | tt | 0 | 0 | met |
@@ -72,7 +72,7 @@ in fine_bank.toml. 227 tests passed, and .ci/run exited 0.
 | Tank frequency over DIV16 frequency, buffer and divider from a 2.4 GHz tank swing (transistors) | at least 15.99, at most 16.01 | 16 |  | slow | 16 | 16 | met on the schematic |
 | DIV16 edges after 20 ns with no tank swing, so that a stopped oscillator gives no count (transistors) | at most 0 | 0 |  | tt swing=1e-06 | 0 | 0 | met on the schematic |
 | DIV16 edges after 20 ns with no tank swing in 30 mismatch samples at typical and cold (transistors) | at most 0 | 0 |  | tt swing=1e-06 sample 1 | 0 | 0 | met on the schematic |
-| Peak voltage on an off MSB or LSB unit's bottom plate at the top code, against the kit's 1.95 V limit for nfet_01v8 (transistors) | at most 1.95 | 1.7871 | V | fast | 1.5925 | 1.7871 | met on the schematic |
+| Peak voltage on an off MSB or LSB unit's bottom plate at the top code, against the kit's 1.95 V limit for nfet_01v8 (transistors) | at most 1.95 | 1.7871 | V | fast | 1.5925 | 1.7871 | met, fine bank extracted, rest on the schematic |
 
 The phase-noise row is a stretch row and a Leeson estimate from `.noise`, since
 ngspice has no periodic noise analysis. The last five rows are the project's
