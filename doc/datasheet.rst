@@ -57,12 +57,12 @@ The channel is set by MSB, LSB and FINE_IN together. In the model of the CI
 run named under Electrical characteristics, an MSB step at typical is 28 to 51
 MHz, an LSB step 1.5 to 3.6 MHz and a fine step about 28 kHz, all growing with
 the frequency. Each bank's step lies inside the range of the banks below it,
-so every frequency from 2.40 to 2.48 GHz can be reached at every corner. The code that
-gives a channel moves with process, supply and temperature by about seven MSB
-steps (see the plot of frequency against code), so it must come from your
-radio's frequency loop or a count against REF, not from a fixed table. Keep
-FINE_IN near 128 when you choose MSB and LSB, so that the fine range is free
-on both sides for the deviation.
+so every frequency from 2.40 to 2.48 GHz can be reached at every corner. The
+code that gives a channel moves with process, supply and temperature by about
+seven MSB steps (see the plot of frequency against code), so it must come from
+your radio's frequency loop or a count against REF, not from a fixed table.
+Keep FINE_IN near 128 when you choose MSB and LSB, so that the fine range is
+free on both sides for the deviation.
 
 Direct modulation
 ~~~~~~~~~~~~~~~~~
