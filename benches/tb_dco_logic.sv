@@ -264,9 +264,9 @@ module tb_dco_logic;
         check(fine == fine_in, "FINE does not follow FINE_IN after the sequence");
     endtask
 
-    // Run one estimation with the given periods
-    task automatic estimate(input string name, input int length, input real period_max, input real period_min,
-                            input bit want_lock, input int want_sign);
+    // Open a case and run one estimation with the given periods
+    task automatic run_case(input string name, input int length, input real period_max, input real period_min,
+                            input bit want_lock);
         bit finished;
         begin_case(name);
         high_period = period_max;
@@ -274,6 +274,12 @@ module tb_dco_logic;
         run_sequence(length, 4, 0, finished);
         check(finished, "the sequence did not finish");
         check_sequence(length, want_lock);
+    endtask
+
+    // Run one estimation and check the sign of DELTA_N
+    task automatic estimate(input string name, input int length, input real period_max, input real period_min,
+                            input bit want_lock, input int want_sign);
+        run_case(name, length, period_max, period_min, want_lock);
         if (want_sign < 0)
             check($signed(delta_n) < 0, "DELTA_N is not negative");
         else if (want_sign == 0)
@@ -287,13 +293,7 @@ module tb_dco_logic;
     task automatic estimate_at_bound(input string name, input int length, input real period_max,
                                      input real period_min, input bit want_lock, input int want_max,
                                      input int want_min);
-        bit finished;
-        begin_case(name);
-        high_period = period_max;
-        low_period = period_min;
-        run_sequence(length, 4, 0, finished);
-        check(finished, "the sequence did not finish");
-        check_sequence(length, want_lock);
+        run_case(name, length, period_max, period_min, want_lock);
         check(samples.size() == 2 && samples[0] == want_max && samples[1] == want_min,
               $sformatf("counts are not %0d and %0d, so the bound is not tested", want_max, want_min));
         end_case();
