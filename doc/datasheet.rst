@@ -250,7 +250,9 @@ tank loads are read from the netlist of ``signoff extract
 signoff/fine_bank.toml fine_bank``. The extracted step is about 10 % above the
 schematic's 26 kHz at typical, because the series MIM's top plate and the rail
 couple 0.38 fF onto each gate node. The extracted netlist holds 6,644
-capacitors.
+capacitors. The fine steps at the four corners were read again from
+``spec/values.csv`` of the fine bank's configuration in the CI run of commit
+7077bfe on a clean clone, and are the same to 0.1 kHz.
 
 =====================================  ==============================  ==============
 Figure                                 Value                           Limit
