@@ -40,9 +40,9 @@ from the stock OpenROAD flow's reports of the routed logic. That run ended in
 `SIGNOFF PASS` for both configurations: 29 of 29 rows met and the three planted
 faults caught in dco.toml, and DRC, LVS, the fine steps and the layout fault
 in fine_bank.toml. 228 tests passed, and .ci/run exited 0. A second run on a
-clean clone of commit 7077bfe, which changes only documents, plotting tools and
-the logic testbench's code, gave the same table, `SIGNOFF PASS` for both
-configurations and 229 tests passed, in 55 minutes.
+clean clone of commit 7077bfe, which changes only documents, the datasheet
+tools with their tests, and the logic testbench's code, gave the same table,
+`SIGNOFF PASS` for both configurations and 229 tests passed, in 55 minutes.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
