@@ -42,6 +42,10 @@ OVERFLOW and CNT_MASK for test.
 Operation
 ---------
 
+The figures in this section come from the CI run of commit cf5414e that is
+named under Electrical characteristics. Steps and settling are on transistors
+with the fine bank extracted, and the step estimate is the model's.
+
 Start-up
 ~~~~~~~~
 

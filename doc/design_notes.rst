@@ -587,8 +587,8 @@ CI wall time
       model bench, the flow and three faults added, 56 minutes.
 
    The run on cf5414e holds 275 CPU-minutes of benches and 22 of faults, so 8
-   cores cannot finish it in under 37 minutes. Reaching 30 needs at least a fifth
-   less CPU time and no core left waiting. The start-up and counter
+   cores cannot finish it in under 37 minutes. Reaching 30 needs at least a
+   fifth less CPU time and no core left waiting. The start-up and counter
    transients are the likeliest place, at 104 CPU-minutes over four corners on
    the extracted array.
 

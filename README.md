@@ -84,10 +84,10 @@ tank swing at every corner and over mismatch, and the voltage on an off bank
 unit's plates.
 
 The routed logic holds 1,501 cells and 442 taps, 13,400 um2 of cells on a
-34,358 um2 die (`make flow`). OpenSTA's vectorless power estimate of the logic
-is 2.29 mW at the flow's slow corner (ss_100C_1v60) and 3.29 mW at its fast one
-(ff_n40C_1v95), with both clocks always running, so it is not a measured
-workload.
+34,358 um2 die, read from the stock flow's reports in the CI run of 7077bfe.
+OpenSTA's vectorless power estimate of the logic in that run is 2.29 mW at the
+flow's slow corner (ss_100C_1v60) and 3.29 mW at its fast one (ff_n40C_1v95),
+with both clocks always running, so it is not a measured workload.
 
 The drawn fine bank is signed off on its own by `signoff run
 signoff/fine_bank.toml` (DRC in the kit's KLayout deck and Magic's rules, LVS,
