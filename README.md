@@ -103,7 +103,8 @@ The run on cf5414e took 56 minutes of wall time on 8 cores (15:51 to 16:47 by
 its log's time stamps), against the 30 minutes aimed at. The spec check took
 2,661 s and the faults 671 s, most of it the model bench of the fault
 lsb_switch_on_outp at every corner. The run on 52906cb, with the same circuits
-and benches, took about 71 minutes, and its cause was not found.
+and benches, took about 71 minutes. The reason for the difference was not
+looked into.
 The CPU time of each bench below is taken from the time stamps of the files in
 each run's folder in `build/signoff/dco/spec`, one thread a run.
 
