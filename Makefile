@@ -51,16 +51,23 @@ layout-picture: build/layout/fine_bank.gds
 flow:
 	flow/run_flow.sh
 
-# Run the whole circuit through one estimation at typical
-# The run is silent until its figures, so say first what it runs and how long it takes.
+# Run the whole circuit through one estimation at typical, and the tank model beside it
+# A mask of 4 REF cycles cannot resolve the step, so the summary takes the fine step that the
+# transistors show and the model's estimate at 2^15 cycles, each named by its source.
 SEQUENCE_RUN := build/signoff/dco.sim.sequence/spec/sequence/tt
+MODEL_RUN := build/signoff/dco.sim.model/spec/model/tt
 
 run: deps all
 	@echo "Running one estimation sequence (MASK_CYCLES = 4, FINE_IN = 128) on the whole circuit at typical:"
 	@echo "transistors with the extracted fine array, the logic in Icarus through d_cosim."
-	@echo "This takes about 35 minutes on one core, the fine array's extraction included, and prints nothing until its figures."
-	signoff sim signoff/dco.toml sequence --corner tt
-	python3 tools/run_summary.py $(SEQUENCE_RUN)/post.log --cycles 4
+	@echo "The tank model's estimate at 2^15 REF cycles runs beside it on a second core, its log in build/run_model.log."
+	@echo "This takes 35 to 60 minutes, the fine array's extraction included, and prints nothing until its figures."
+	@mkdir -p build
+	signoff sim -j 1 signoff/dco.toml model --corner tt > build/run_model.log 2>&1 & model=$$!; \
+	signoff sim -j 1 signoff/dco.toml sequence --corner tt; sequence=$$?; \
+	wait $$model || { echo "the model run failed, see build/run_model.log"; exit 1; }; \
+	exit $$sequence
+	python3 tools/run_summary.py $(SEQUENCE_RUN)/post.log $(MODEL_RUN)/command.log --cycles 4
 
 test: deps all
 	python3 -m pytest -q tests

@@ -28,15 +28,8 @@ ikick_low outn_low outp_low pulse(0 2m 0 20p 20p 100p 1)
 ikick_high outn_high outp_high pulse(0 2m 0 20p 20p 100p 1)
 
 .save v(outp_low) v(outn_low) v(outp_high) v(outn_high)
-.save v(xhigh.xtank.xmsb.platep3) v(xhigh.xtank.xlsb.platep0)
 .control
 tran 5p 80n 0 5p
-
-* peak voltage on an off unit's plates, against the 1.95 V device limit
-meas tran msb_plate_peak max v(xhigh.xtank.xmsb.platep3) from=40n to=80n
-meas tran lsb_plate_peak max v(xhigh.xtank.xlsb.platep0) from=40n to=80n
-let plate_peak_v = (msb_plate_peak + lsb_plate_peak + abs(msb_plate_peak - lsb_plate_peak))/2
-print plate_peak_v
 
 * waveforms for the frequency
 let low = v(outp_low) - v(outn_low)

@@ -6,10 +6,10 @@ Counter reading over one 100 ns mask
 .save v(vdd) v(outp) v(outn) v(div16) v(mask_a) i(vdd)
 .save v(count0_a) v(count1_a) v(count2_a) v(count3_a) v(count4_a) v(count5_a) v(count6_a) v(count7_a) v(count8_a) v(count9_a) v(count10_a) v(count11_a) v(count12_a) v(count13_a) v(count14_a) v(count15_a) v(count16_a)
 .control
-tran 10p 450n 0 10p
+tran 10p 385n 0 10p
 
 * supply power with FINE held at 255
-meas tran supply_current avg i(vdd) from=180n to=400n
+meas tran supply_current avg i(vdd) from=180n to=380n
 let power_mw = -supply_current*v(vdd)[0]*1e3
 print power_mw
 

@@ -1,5 +1,7 @@
 Buffer and divide-by-16 driven by the tank
+.include ../spice/wire_loads.spice
 .param fin=2.4e9
+* 0.4 V a side lies under the smallest tank swing read in the band, about 0.48 V a side at the all-zero code.
 .param swing=0.4
 .param rsource=200
 
@@ -14,11 +16,13 @@ vtankn srcn 0 sin({vdd/2} {swing} {fin} 0 0 180)
 rtankp srcp outp {rsource}
 rtankn srcn outn {rsource}
 
-* Load the divider with the logic bridge and its wire
-xbuffer vdd_buf 0 outp outn clk feedback feedback dco_buffer
+* Load the divider with the logic bridge
+xbuffer vdd_buf 0 tap_p tap_n clk feedback feedback dco_buffer
 xdivider vdd_div 0 clk div16 tspc_div16
 xbridge div16 0 0 vdd_logic vdd_logic div16_logic sky130_fd_sc_hd__buf_1
-cwire div16 0 5f
+
+* Add the assembly's wires on the taps, CLK and DIV16
+xwire outp outn tap_p tap_n clk div16 0 wire_buffer
 
 .save v(srcp) v(clk) v(div16) v(vdd_buf) i(vbuf) i(vdiv)
 

@@ -1,4 +1,5 @@
 Fine bank capacitance over every code
+.option klu
 vdd vdd 0 {vdd}
 vtank_p outp 0 dc {vdd/2} ac 0.5
 vtank_n outn 0 dc {vdd/2} ac 0.5 180
@@ -12,6 +13,9 @@ vline2 line2 0 0
 vline1 line1 0 0
 vline0 line0 0 0
 
+* The bank's admittance is the differential current, (I_P - I_N)/2 into the
+* tank nodes, over V(OUTP) - V(OUTN), so a resistor across the tank reads 1/R.
+* OUTP's current alone also holds whatever returns through the line tracks.
 .control
 * take this corner's supply from the operating point
 op
@@ -19,6 +23,13 @@ let supply = v(vdd)
 setplot const
 let level_high = op1.supply
 let counter = 0
+
+* read the loss at the all-zero code, near the band's low end
+ac lin 1 1.98e9 1.98e9
+let y_diff = (i(vtank_n) - i(vtank_p))/2/(v(outp) - v(outn))
+let loss_us = real(y_diff)*1e6
+print loss_us
+destroy $curplot
 
 * set each line to its code bit, then read the differential capacitance
 while counter < 256
@@ -30,7 +41,8 @@ while counter < 256
   end
   ac lin 1 2.44e9 2.44e9
   let code = const.counter
-  let c_diff = -imag(i(vtank_p))/(2*pi*2.44e9)
+  let y_diff = (i(vtank_n) - i(vtank_p))/2/(v(outp) - v(outn))
+  let c_diff = imag(y_diff)/(2*pi*2.44e9)
   print code c_diff >> fine.dat
   destroy $curplot
   let const.counter = const.counter + 1

@@ -11,8 +11,8 @@ vfine fine_src 0 pwl(0 0 10n 0 10.1n {vdd} 35n {vdd} 35.1n 0)
 rfine fine_src drive 50
 xin7 drive 0 0 vdd vdd in7 sky130_fd_sc_hd__buf_1
 xdriver vdd 0 in7 0 0 0 0 0 0 0 line7 line6 line5 line4 line3 line2 line1 line0 fine_driver
-xbank vdd 0 outp outn line7 line6 line5 line4 line3 line2 line1 line0 fine_bank
-xwire outp outn line7 line6 line5 line4 line3 line2 line1 line0 0 wire_fine
+xbank vdd 0 bank_p bank_n line7 line6 line5 line4 line3 line2 line1 line0 fine_bank
+xwire outp outn bank_p bank_n line7 line6 line5 line4 line3 line2 line1 line0 0 wire_fine
 
 .option method=gear
 .control

@@ -17,15 +17,17 @@ cpa_n outn 0 30f
 ikick outn outp pulse(0 2m 0 20p 20p 100p 1)
 
 * reference, reset and start through 50 ohm and 1 ns edges into standard cells
-* RST_N pulses low, because the logic takes a reset only on a falling edge. START
-* rises once the synchroniser has seen it low after the reset release.
-vref ref_src 0 pulse(0 {vdd} 5n 1n 1n 11.5n 25n)
+* RST_N pulses low, because the logic takes a reset only on a falling edge. The
+* first REF edge follows the release at 2.5 ns, and START rises between the third
+* and fourth edges, the earliest that the two synchronisers take as an edge, so
+* FINE is forced from 127.5 ns and the first mask runs from 227.5 to 327.5 ns.
+vref ref_src 0 pulse(0 {vdd} 2n 1n 1n 11.5n 25n)
 rref ref_src ref_pin 50
 xref_in ref_pin 0 0 vdd_logic vdd_logic ref_cell sky130_fd_sc_hd__buf_1
-vrst rst_src 0 pwl(0 {vdd} 1n {vdd} 1.1n 0 2n 0 2.1n {vdd})
+vrst rst_src 0 pwl(0 {vdd} 0.2n {vdd} 0.3n 0 1n 0 1.1n {vdd})
 rrst rst_src rst_pin 50
 xrst_in rst_pin 0 0 vdd_logic vdd_logic rst_cell sky130_fd_sc_hd__buf_1
-vstart start_src 0 pwl(0 0 85n 0 86n {vdd})
+vstart start_src 0 pwl(0 0 64.5n 0 65.5n {vdd})
 rstart start_src start_pin 50
 xstart_in start_pin 0 0 vdd_logic vdd_logic start_cell sky130_fd_sc_hd__buf_1
 

@@ -11,7 +11,7 @@ step with that counter, so that your modem can set the fine code for a given
 deviation without a loop.
 
 The IP runs from one 1.7 to 1.9 V supply over -10 to 85 C and draws about
-3.5 mW at typical while it oscillates and divides.
+4.3 mW at typical while it oscillates and divides.
 
 Ports
 -----
@@ -42,16 +42,26 @@ OVERFLOW and CNT_MASK for test.
 Operation
 ---------
 
-The figures in this section come from the CI run of commit cf5414e that is
-named under Electrical characteristics. Steps and settling are on transistors
+The figures in this section come from the CI run of commit cf5414e, before
+the tail was raised to 182 fingers and the wire loads were given Magic's
+resistance and capacitance, so the frequencies at a given code now lie about 4
+to 6 % lower. The electrical characteristics and the plots below come from the
+later CI run of commit 1dff25a. Steps and settling are on transistors
 with the fine bank extracted, and the step estimate is the model's.
 
 Start-up
 ~~~~~~~~
 
+The core's tail mirrors IBIAS with 182 fingers against the reference's 2, a
+nominal ratio of 91. The tail's drain sits much closer to VDD than the
+reference's, so the real ratio is lower: 80 at tt, 79 at slow, 72 at cold and
+82 at fast, or 1.8 to 2.05 mA from 25 uA (operating points of the core's
+schematic alone with the coil across it). At cold the tail is close to the
+triode region, so its current there follows the supply more than IBIAS.
+
 Apply VDD and IBIAS, then raise EN. The tank reaches 80 % of its final swing
-within 58 ns at every corner, and DIV16 runs at the tank frequency over
-16 within 63 ns (see the electrical characteristics). With no tank swing, as
+within 74 ns at every corner, and DIV16 runs at the tank frequency over
+16 within 74 ns (see the electrical characteristics). With no tank swing, as
 with EN low, DIV16 stays still, so a stopped oscillator gives no count.
 
 Setting the channel
@@ -144,7 +154,7 @@ it, and RST_N returns FINE to FINE_IN.
 Electrical characteristics
 --------------------------
 
-The table below comes from spec/values.csv of the CI run of commit cf5414e on a
+The table below comes from spec/values.csv of the CI run of commit 1dff25a on a
 clean clone, at the corners tt (tt, 1.8 V, 27 C), slow (ss, 1.7 V, 85 C,
 resistors and capacitors high), cold (ss, 1.7 V, -10 C, resistors and
 capacitors high) and fast (ff, 1.9 V, -10 C, resistors and capacitors low).
@@ -181,7 +191,7 @@ differential peak from the model bench's transients at that frequency.
 Typical curves
 --------------
 
-Every plot below is made by ``tools/plots.py`` from the CI run of commit cf5414e
+Every plot below is made by ``tools/plots.py`` from the CI run of commit 1dff25a
 (``python3 tools/plots.py build/signoff/dco --label ...``). The first gives the
 model's frequency over the coarse code at every corner, with the transistors'
 frequency at the model bench's six codes as circles. The shaded band is 2.40 to
@@ -221,23 +231,20 @@ and metal4 above the 4 x 2 um gate device and the 40 kohm resistor, which is
 folded in six fingers by the kit's generator. The 1 x 1 um series MIM sits on
 the cell's top edge, and its top plate joins the tank rail there. Each side's
 255 units and one dummy fill a 16 x 16 grid. The active rows are placed in
-pairs, the upper row of a pair mirrored, so that both rows share one 0.3 um
-metal4 rail on their common edge. The pairs run P N N P P N N P and so on,
-which gives each side eight rails and keeps both sides' centroids on the
-centre of the array. Every bit's units are placed in pairs that are
-point-symmetric about that centre, except bit 0, whose single unit sits next
-to the centre with a dummy opposite. A ring of dummy units surrounds the
-array. The devices of a dummy are tied to VSS. A dummy in the side columns
-keeps its series MIM's plates on the row's rail without a capm, so every
-active unit has the same neighbours, while the dummy rows face the array
-with their VSS edge and carry no rail. A VSS metal4 strip runs along the VSS
-edge of every row.
+pairs about a shared VSS edge, a P row facing an N row, and both rows of a
+pair hold the same bits in the same columns. Each unit's drain strap runs down
+to that edge and joins the facing unit's, so the RF currents of the two sides
+close across a few microns of metal1 and not along the line tracks. The rails
+lie between the pairs, one side each, and the rows run P N N P P N N P, which
+keeps both sides' centroids on the centre of the array. Every bit's units are
+placed in pairs that are point-symmetric about that centre, except bit 0,
+whose single unit sits next to the centre with a dummy opposite. A ring of
+dummy units surrounds the array, and the devices of a dummy are tied to VSS.
 
 The lines and VDD run on metal2 along each row to metal3 spines on the left
-edge, and no tank metal crosses them. The rails run to two spines on the
-right edge: OUTP's on metal4, and OUTN's on metal5 over the ends of its own
-rails, which it takes up through a via4 each. Every port is labelled on its
-spine.
+edge, and no tank metal crosses them. The 1.2 um metal4 rails run to two
+metal5 spines on the right edge, each 6 um wide, 10 um apart and over its own
+rails' ends. Every port is labelled on its spine.
 
 ============  =======  ==================================
 Port          Layer    Place
@@ -245,35 +252,34 @@ Port          Layer    Place
 LINE[7:0]     metal3   Left edge, LINE[7] outermost
 VDD, VSS      metal3   Left edge, next to the array
 OUTN          metal5   Right edge, next to the array
-OUTP          metal4   Right edge, outside OUTN
+OUTP          metal5   Right edge, outside OUTN
 ============  =======  ==================================
 
-The figures below come from ``signoff run signoff/fine_bank.toml -j 1`` of
-commit bfb2e42, on the extracted array (capacitance only) at every corner. The
-tank loads are read from the netlist of ``signoff extract
-signoff/fine_bank.toml fine_bank``. The extracted step is about 10 % above the
-schematic's 26 kHz at typical, because the series MIM's top plate and the rail
-couple 0.38 fF onto each gate node. The extracted netlist holds 6,644
-capacitors. The fine steps at the four corners were read again from
-``spec/values.csv`` of the fine bank's configuration in the CI run of commit
-7077bfe on a clean clone, and are the same to 0.1 kHz.
+The array is signed off with its wire resistance (``parasitics = "rc"``). The
+whole-circuit benches of the dco configuration take its capacitance-only
+extraction instead, because the RC netlist makes their transients five or more
+times slower, and they hold the array's loss at its row's bound of 60 uS across
+the spines. The figures below come from ``signoff run
+signoff/fine_bank.toml`` in the CI run of commit 1dff25a, on the RC extraction
+at every corner. The loss is the real part of the array's differential
+admittance at the all-zero code and 1.98 GHz, where the tank's loss is
+highest.
 
 =====================================  ==============================  ==============
 Figure                                 Value                           Limit
 =====================================  ==============================  ==============
-Fine steps at tt                       28.6 to 29.8 kHz                10 to 60 kHz
-Fine steps at slow                     37.8 to 39.1 kHz                10 to 60 kHz
-Fine steps at cold                     38.0 to 39.4 kHz                10 to 60 kHz
-Fine steps at fast                     21.1 to 22.1 kHz                10 to 60 kHz
-Fine range at tt                       7.37 MHz
-c_diff at code 255 at slow             530.4 fF (schematic 420.9 fF)
-Area                                   55,233 um2 (180.5 x 306.0 um)
-Tank wiring to VSS, VDD, lines         121 fF on OUTP, 123 fF on OUTN
-OUTP to OUTN                           2.9 fF
+Fine steps at tt                       28.1 to 29.6 kHz                10 to 60 kHz
+Fine steps at slow                     37.1 to 38.8 kHz                10 to 60 kHz
+Fine steps at cold                     37.3 to 39.0 kHz                10 to 60 kHz
+Fine steps at fast                     20.8 to 22.1 kHz                10 to 60 kHz
+Array loss at tt, slow, cold, fast     32.9, 48.1, 48.2, 22.5 uS       at most 60 uS
+c_diff at codes 0 and 255 at slow      568.7 and 560.1 fF
+Area                                   59,719 um2 (195.0 x 306.25 um)
 =====================================  ==============================  ==============
 
-Note that the fine bench reads the current of OUTP alone, so ``c_diff`` holds
-OUTP's wiring, which the layout keeps equal to OUTN's.
+Before the rows were paired across their VSS edge, each row held one side,
+and with resistance extracted the 127 to 128 step ran -262 kHz at tt while the
+rails lost up to 182 uS. The design notes give both drawings' carries.
 
 .. image:: fine_bank_layout.png
 

@@ -77,8 +77,9 @@ LSB steps at the carries
 Weak divider clock at cold
    With 1 and 2 um first inverters in the buffer, CLK reached only 1.18 V of
    1.7 V at cold, 2.9 GHz and 0.3 V of tank swing (duty 0.39). The first
-   inverters were doubled to 2 and 4 um, which gives a rail-to-rail CLK and
-   raises the phase margin at cold from 59 to 70 degrees.
+   inverters were doubled to 2 and 4 um, which gave a rail-to-rail CLK on a
+   bench without the clock wire and raised the phase margin at cold from 59
+   to 70 degrees. The divider at the band top below gives CLK with the wire.
 
 DIV16 running free without a tank swing
    The first CI run's start-up plot showed DIV16 toggling near 140 MHz before
@@ -224,8 +225,8 @@ Divider at rest over mismatch
    rested at 0.70 V and held, so the divider's own mismatch decides as much as
    the buffer's. The size comments of the second inverter gave the first skew
    tried (1.5 and 3 um) and now give the drawn 2 and 2.5 um. At cold, 2.9 GHz
-   and 0.3 V of swing, CLK reaches 1.43 V of 1.7 V, not the full rail that the
-   first inverter's comment claimed.
+   and 0.3 V of swing, CLK reaches 1.43 V of 1.7 V without the clock wire,
+   not the full rail that the first inverter's comment claimed.
 
    The cause lies in the divider as much as in the buffer. With a static
    clock every TSPC stage leaves one node held only by leakage, and where that
@@ -329,16 +330,16 @@ Divider at rest over mismatch
    fast    16.000          0.166 (0.139)                 0 without mismatch
    ======  ==============  ============================  ===========================
 
-   At cold, 2.9 GHz and 0.3 V of swing the ratio is 16 in all 30 samples
+   At cold, 2.9 GHz and 0.3 V of swing the ratio was 16 in all 30 samples
    (``signoff sim signoff/dco.toml divider --corner cold --at fin=2.9e9 --at
    swing=0.3``, rerun on the merged commit: CLK peaks at 1.30 to 1.57 V, the
-   divider draws 0.119 to 0.130 mW). With that swing at cold the divider
-   divides up to 3.05 GHz and stops at 3.1 GHz, with or without the pull-ups,
-   where CLK no longer passes 1.3 V. A review run of its own deck read no
-   division at 2.75 GHz and 2.9 GHz with 0.3 V, which the bench does not
-   reproduce. The cause of the difference was not traced. The divider bench
-   of the crossings configuration met divider_ratio and divider_rest at its
-   five corners.
+   divider draws 0.119 to 0.130 mW). That bench left out the 3 fF wire on
+   CLK, and so did the figure of 3.05 GHz given here before as the divider's
+   highest frequency at that swing. A review run of its own deck, which had
+   the wire, read no division at 2.75 GHz and 2.9 GHz with 0.3 V. The bench
+   now carries the wire, and the divider's reach is given under the divider
+   at the band top below. The divider bench of the crossings configuration
+   met divider_ratio and divider_rest at its five corners.
 
    The planted fault buffer_unskewed still applies. With it, divider_rest
    counts 5, 3, 0 and 9 edges at tt, slow, cold and fast, as it did without
@@ -423,7 +424,7 @@ Short steps at the carries into bit 5
    plates and its stub on the row's rail but has no capm, and the dummy rows
    carry rails too. Every gate then sees the same couplings, and the steps at
    tt run from 28.1 to 29.0 kHz. In the array as now drawn, the dummy rows
-   face the array with their VSS edge and carry neither rail nor top plate.
+   face the outer rails and carry no top plate.
 
 Tank load of the drawn array
    Once the dco configuration simulated the extracted array, the all-ones
@@ -592,6 +593,534 @@ CI wall time
    transients are the likeliest place, at 104 CPU-minutes over four corners on
    the extracted array.
 
+   4. The counter and sequence decks were shortened (see below), the counter
+      from 450 to 385 ns and the sequence from 800 to 725 ns. CI on a clean
+      clone of 1dff25a then took 99 minutes on this slower machine, with the
+      larger tail and the wire loads' rail nodes in the whole-circuit decks:
+      606 CPU-minutes of benches, the counter 153 and the start-up 149.
+
+Whole-circuit decks shortened
+   The counter deck ran 450 ns for a 100 ns mask. Most of the time before the
+   mask is set by the logic, not the tank: the reset release takes two REF
+   edges, START takes two more and the FSM one, and the bank settles for four
+   REF cycles before the mask opens. START was first moved to 15 ns, and the
+   counter deck at tt then read no mask at all, because the reset
+   synchroniser held the START synchroniser preset until the second REF edge,
+   so START was already high at the first edge that sampled it. The REF source
+   now starts 2 ns in, RST_N pulses from 0.3 to 1 ns, and START rises at 65
+   ns, between the third and fourth REF edges. The first mask runs from 227.5
+   to 327.5 ns (against 255.5 to 355.5 ns), and the counter deck stops at 385
+   ns, 7.5 ns after the count is read. ``signoff sim signoff/dco.toml counter
+   --corner tt`` gave the same count (15 against the model's 15) and the same
+   power, 3.5302 mW, as the 450 ns deck.
+
+   The sequence deck was first cut to 675 ns, and ``signoff sim
+   signoff/dco.toml sequence --corner tt`` read GAIN_LOCK low at the end,
+   because the second mask closes at 602.5 ns and the FSM takes four more REF
+   cycles, one of them deciding, before GAIN_LOCK rises at 702.5 ns. An
+   Icarus run of the logic alone with the deck's REF, RST_N and START edges
+   gave that time, and the deck now stops at 725 ns.
+
+   On this machine a whole-circuit transient runs about 1.6 times slower than
+   on the one of the CI run of cf5414e: 60 ns of the counter deck took 212 s
+   of CPU time with the old and the new stimulus alike, on a machine that was
+   otherwise nearly idle.
+
+Carries lost to the wire resistance of the fine array
+   The fine bank's own configuration first extracted the array with
+   capacitance only. Extracted with resistance as well (``parasitics = "rc"``),
+   the steps collapsed at the carries, and at 127 to 128 the frequency moved
+   the wrong way. Each array row held one side, so a row's line track carried
+   its units' RF current along up to 16 columns (about 5.5 ohm a column of 0.2
+   um metal2) to the line spine, where the P and N currents first met. Bit 7
+   shares each track among 8 units and lost several percent of its step. The
+   same metal, mostly the 0.3 um metal4 rails and the 1 um metal4 OUTP spine,
+   added up to 182 uS of differential loss to the tank.
+
+   The fine bench now reads the differential current, (I_P - I_N)/2, over
+   V(OUTP) - V(OUTN), because OUTP's current alone also holds what returns
+   through the line tracks. It prints ``loss_us``, the real part of the same
+   admittance at the all-zero code and 1.98 GHz (a resistor R across the tank
+   reads 1/R), and it uses KLU, which cuts each analysis of the RC netlist
+   from about 20 s to 1.5 s.
+
+   The array was redrawn as follows.
+
+   * Rows pair about their VSS edge, a P row facing an N row, and both rows of
+     a pair take the same row of the bit map. Facing units therefore always
+     hold the same bit.
+   * Each unit's drain strap runs on down to the VSS edge on metal1 (0.31 um
+     wide), where it meets the facing unit's strap. The RF currents of the two
+     sides close across about 8 um of metal1, and the tracks and spines carry
+     only what the two sides do not share.
+   * The rails lie between pairs, one side each, so the rows run P N N P P N
+     N P. P has the two outer rails, which serve one row each, and 9 rails
+     against N's 8. The dummy rows face the outer rails.
+   * The rails are 1.2 um wide, clear of the series MIMs' bottom plates and
+     1.1 um above LINE[7]. Both spines are metal5, 6 um wide and 10 um apart,
+     each over its own rails' ends, and OUTP's rails pass under OUTN's spine.
+
+   The tracks kept their 0.2 um, because they no longer carry the units'
+   current. Every bit keeps its point symmetry about the array's centre, every
+   unit cell is the same, and the grid position that pairs with bit 0's unit
+   still holds a dummy.
+
+   The carries below are from ``signoff sim signoff/fine_bank.toml fine
+   --corner tt,fast,slow,cold -j 3`` on the array of commit 991061c with the
+   new bench (before), and from ``signoff run signoff/fine_bank.toml -j 3`` on
+   commit 592236f (after), both on the RC extraction. The step from code 127 to
+   128 is bit 7's step less the other seven bits'.
+
+   ======  =======  ========  ========  ========  ==========  ==========  ===============
+   Corner  Array    0 to 1    31 to 32  63 to 64  127 to 128  191 to 192  All 255 steps
+   ======  =======  ========  ========  ========  ==========  ==========  ===============
+   tt      before   27.7      7.4       -2.4      -262.1      -0.7        -262.1 to 28.7
+   tt      after    29.3      28.5      29.2      29.1        29.4        28.1 to 29.6
+   fast    before   20.6      7.3       0.9       -171.9      2.3         -171.9 to 21.3
+   fast    after    21.8      21.2      21.7      21.6        21.9        20.8 to 22.1
+   slow    before   36.3      6.3       -8.2      -385.9      -6.1        -385.9 to 37.7
+   slow    after    38.5      37.5      38.3      38.1        38.6        37.1 to 38.8
+   cold    before   36.5      6.7       -7.7      -383.2      -5.5        -383.2 to 38.0
+   cold    after    38.7      37.7      38.6      38.4        38.8        37.3 to 39.0
+   ======  =======  ========  ========  ========  ==========  ==========  ===============
+
+   All steps are in kHz. The array's loss at the all-zero code and 1.98 GHz,
+   from the same runs, is held to 60 uS by the row ``fine_loss`` of
+   ``signoff/fine_bank.toml``, about 2 % of the tank's loss there.
+
+   ======  ===========  ==========
+   Corner  Before (uS)  After (uS)
+   ======  ===========  ==========
+   tt      122.4        32.9
+   slow    181.5        48.1
+   cold    181.7        48.2
+   fast    82.4         22.5
+   ======  ===========  ==========
+
+   The wider metal raised the array's ``c_diff`` at slow. On the RC netlist it
+   went from 538.0 to 568.7 fF at code 0 and from 530.3 to 560.1 fF at code
+   255 (the runs above). In the dco configuration, which keeps the
+   capacitance-only extraction, ``signoff sim signoff/dco.toml fine --corner
+   slow --samples 0`` gave 568.8 fF at code 0 and 560.2 fF at code 255,
+   against 530 fF before. The array's area is now 59,719 um2 (195.0 x 306.25
+   um, ``fine_bank.area_um2``) against 55,233 um2.
+
+   The 530 fF at code 255 was not held. The attempts below were run at slow.
+   The first came from ``signoff sim signoff/fine_bank.toml fine --corner
+   tt,slow``, stopped after code 177, and the others from a copy of the fine
+   bench's slow deck cut to the loss and codes 0 and 255, run on the netlist
+   of ``signoff extract signoff/fine_bank.toml fine_bank``.
+
+   ===========================================================  ==========  =============  ===============
+   Rails and spines                                             Loss (uS)   c_diff at 0    c_diff at 255
+   ===========================================================  ==========  =============  ===============
+   Rails 1.4 um, spines 4 um metal5 and 2 um apart              54.9        577.3          not run
+   Rails 1.0 um, spines 5 um metal5 and 10 um apart             57.7        563.6          555.1
+   Rails 1.2 um, spines 6 um metal5 and 10 um apart (drawn)     48.1        568.7          560.1
+   ===========================================================  ==========  =============  ===============
+
+   Against the first drawing, each side now couples about 10 fF more to the
+   gate nodes and to the lines, because the wider rails come closer to the
+   series MIMs' bottom plates and to LINE[7]. OUTP couples 41 fF more to VSS
+   (its ninth rail, the wider rails and its longer spine), OUTN 12 fF more,
+   and OUTP to OUTN 6 fF more, where OUTP's rails cross OUTN's spine. With the
+   spines 2 um apart, OUTP and OUTN coupled by 23 fF, which counts in full in
+   ``c_diff``, so the spines were moved 10 um apart. Narrower rails cut ``c_diff`` by about 5 fF
+   for each 10 uS of loss that they add, so the loss limit leaves little room
+   for it.
+
+   With the redrawn array, ``signoff sim signoff/dco.toml band --corner
+   slow`` put the all-ones code at 2.580 GHz, against 2.619 GHz before and
+   the 2.48 GHz limit, and the all-zero code at 1.951 GHz. ``signoff sim
+   signoff/dco.toml tuning --corner slow`` gave an LSB step of 0.479 of the
+   fine range and an MSB step of 0.469 of the LSB range plus the fine range.
+   Both runs hold the fine bank extracted and the other blocks on their
+   schematics. On the capacitance-only extraction, ``signoff sim
+   signoff/dco.toml fine --corner tt --samples 30`` gave steps of 28.29 to
+   29.70 kHz without mismatch, against 28.6 to 29.8 kHz before, and 23.64 to
+   32.60 kHz over the 30 samples (samples 27 and 19), against 22.52 to 33.93
+   kHz before.
+
+Divider at the band top
+   With the 3 fF wire that the assembly puts on CLK (``wire_buffer`` in
+   ``spice/wire_loads.spice``), the divider bench at cold and 0.3 V of swing a
+   side divided at 2.6 GHz, where CLK peaked at 1.35 V, and gave no DIV16 edge
+   at 2.75 and 2.9 GHz, where CLK peaked at 1.17 and 1.07 V. These are scratch
+   runs of the bench's cold deck with the wire, run by ngspice alone. The
+   bench had left the wire out, which is why it read division where a review
+   run of its own deck did not. The bench now loads CLK, DIV16 and both taps
+   with ``wire_buffer``, and row divider_ratio runs at 2.4 and 2.9 GHz, since a
+   loop or a modem may take the oscillator anywhere in its range.
+
+   The swing that the buffer sees was read from the band bench at fast
+   (``signoff sim signoff/dco.toml band --corner fast``, fine bank extracted).
+   From 40 to 80 ns the differential amplitude was 1.259 V at the all-ones
+   code (2.889 GHz) and 1.024 V at the all-zero code (2.240 GHz), the same in
+   each 10 ns window. The model bench's transistor runs at tt read 1.261 V at
+   the all-ones code and 0.960 V at the all-zero code. The tank thus gives the
+   buffer about 0.63 V a side at the band top and 0.48 V a side or more at the
+   band bottom, against the 0.3 V assumed before. Slow and cold were not read.
+
+   ======  =================================  =================================
+   Corner  Highest division, 0.63 V a side    Highest division, 0.4 V a side
+   ======  =================================  =================================
+   tt      4.50 GHz, the highest tried        4.50 GHz, the highest tried
+   slow    4.50 GHz, none at 4.9 GHz          3.90 GHz, none at 3.95 GHz
+   cold    4.50 GHz, none at 4.55 GHz         3.35 GHz, none at 3.40 GHz
+   fast    7.3 GHz, the highest tried         4.50 GHz, the highest tried
+   ======  =================================  =================================
+
+   The table comes from the same scratch runs, stepping the frequency up from
+   2.9 GHz by 0.4 GHz and then halving the last interval down to 50 MHz. The
+   search stopped at 4.5 GHz, except for the first run at fast. The lowest
+   reach is 3.35 GHz, at cold with 0.4 V a side, 16 % above the band top at
+   fast. The divider thus divides over the whole band at every corner with the
+   tank's own swing, and no device was resized. The bench keeps 0.4 V a side,
+   below the smallest swing read in the band. The first inverter's size comment, which gave CLK at
+   1.43 V at 2.9 GHz and 0.3 V without the wire, now gives the rail at 2.9 GHz
+   and cold from 0.48 V a side, and the planted fault buffer_unskewed was
+   rebased on that comment.
+
+   Two changes were tried in the scratch runs at cold, 2.9 GHz and 0.3 V a
+   side before the tank's swing was known. Neither was kept, because the tank
+   swings twice as far and both add load or power.
+
+   ======================================================  =============================================
+   Change to the buffer                                    Result at cold, 2.9 GHz, 0.3 V a side
+   ======================================================  =============================================
+   Second inverters 1.5 and 2 times wider, same ratio      no division, CLK peaks at 1.09 and 1.05 V
+   First inverters 1.5 and 2 times wider, same ratio       divides, CLK peaks at 1.45 and 1.61 V
+   ======================================================  =============================================
+
+   A wider second inverter loads the first one's output, whose swing is the
+   limit at 0.3 V. The runs below were made with ``signoff sim
+   signoff/dco.toml divider --corner NAME`` on the schematic, 0.4 V a side.
+
+   ======  ===============  ===============  =================  ==================================
+   Corner  Ratio, 2.4 GHz   Ratio, 2.9 GHz   CLK peak, 2.9 GHz  DIV16 edges at rest
+   ======  ===============  ===============  =================  ==================================
+   tt      16.000           16.000           1.87 V             0, and 0 in each of 30 samples
+   slow    16.000           16.000           1.74 V             0 without mismatch
+   cold    16.000           16.000           1.63 V             0, and 0 in each of 30 samples
+   fast    16.000           16.000           1.96 V             0 without mismatch
+   ======  ===============  ===============  =================  ==================================
+
+   With buffer_unskewed applied to a copy of the project (``signoff sim
+   signoff/dco.toml divider --corner tt --at swing=1e-6``), CLK rests at 0.87
+   V and divider_rest counts 5 edges, so the fault is still caught.
+
+Plate stress read before the plates settled
+   The band bench read the plate peak of MSB bit 3 and LSB bit 0 from 40 to
+   80 ns, while the plates still move. At fast on the schematic, MSB bit 3's
+   plate reached 1.833 V over 40 to 80 ns and 1.859 V over 260 to 300 ns. The
+   band deck holds the extracted fine array and costs 3 to 4 CPU-minutes per
+   100 ns, so the stress now has a deck of its own, ``benches/plates.sp``. It
+   drives the MSB and LSB banks alone for 400 ns, at the all-ones code, where
+   every unit is off, and at the all-zero code, where every switch is on. The
+   deck prints the swing it applied.
+
+   The swing comes from a scratch copy of the band deck at fast, fine bank
+   extracted, run to 56 ns and saving each tank node. From 40 ns on, OUTP of
+   the all-ones oscillator rose 0.656 V above its mean and fell 0.620 V below
+   it, while half the differential amplitude is 0.63 V. At the all-zero code
+   both excursions were 0.51 V. The deck therefore drives the all-ones banks
+   with 0.656 V a side at 2.889 GHz and the all-zero banks with 0.512 V at
+   2.240 GHz. Fast has the highest supply and so the highest VMID, and the
+   other corners run with the same swing. In the same scratch run MSB bit 3's
+   plate averaged 1.182 V from 40 to 56 ns, still 53 mV under VMID (1.235 V)
+   and rising, and peaked 0.597 V above its mean. Settled at VMID that gives
+   about 1.832 V, against 1.828 V from the plates deck. A first version of the
+   deck, driven with 0.63 V a side, read 1.805 V.
+
+   ``measure.plates`` takes the peak of the last 20 ns and stops the run when
+   it differs by more than 5 mV from the 20 ns before. Besides the off plates
+   it reads the gate-source voltage of the on switches, the gate less the lower
+   of the two plates, which is the source. The row bank_plate_stress now reads
+   ``plates.plate_peak_v``, and the own row bank_switch_stress holds
+   ``plates.switch_vgs_v`` to the same 1.95 V. The band bench no longer reads
+   the plates.
+
+   ======  ==============  ==============  ===============  ===============
+   Corner  MSB bit 3 (V)   LSB bit 0 (V)   MSB switch Vgs   LSB switch Vgs
+   ======  ==============  ==============  ===============  ===============
+   tt      1.767           1.667           1.812 V          1.813 V
+   slow    1.706           1.613           1.720 V          1.724 V
+   cold    1.706           1.613           1.715 V          1.717 V
+   fast    1.828           1.718           1.908 V          1.907 V
+   ======  ==============  ==============  ===============  ===============
+
+   These come from ``signoff sim signoff/dco.toml plates --corner NAME`` on the
+   schematic banks, about 2.6 CPU-minutes a corner. The on switches' gate sits
+   at VDD and their plates dip at most 8 mV below ground once settled, so the
+   switch figure is VDD and a few millivolts, 42 mV under the limit at fast.
+
+   In the kicked band deck the on switch of MSB bit 3 saw more while its
+   plates recovered from the kick: 2.007 V in the first 10 ns at fast, 1.968 V
+   from 20 to 40 ns and 1.941 V from 40 to 56 ns. The rows judge the settled
+   state, so this early excess above 1.95 V is not covered. Whether a start-up
+   from EN, which has no kick, shows it was not run.
+
+Headline of make run at zero
+   ``make run`` on a clean clone with an empty HOME ran 33 minutes and ended
+   with "DELTA_N = 0 over a mask of 4 REF cycles" and a step estimate of 0.0
+   kHz beside GAIN_LOCK set. A mask of 4 REF cycles is 100 ns, in which one
+   count of DELTA_N stands for 16 / (255 x 100 ns), about 627 kHz of fine
+   step, so a step near 28 kHz gives no count. The transistor run is kept,
+   because it shows the whole circuit counting and the logic setting its
+   flags. The summary now gives, each under its source, the fine step that the
+   transistor run measured (the tank frequency in the all-high mask less that
+   in the all-low mask, over 255) and the tank model's estimate at T = 2^15 at
+   typical against the model's true step. The model bench runs beside the
+   sequence on a second core.
+
+   At tt the model bench (``signoff sim signoff/dco.toml model --corner tt``,
+   fine bank extracted) estimated 28.263 kHz against a true mean step of
+   28.345 kHz, 0.289 % off, at MSB 9 and LSB 19 (2.440 GHz). It took 13.2
+   CPU-minutes on a loaded machine.
+
+   On a clean clone of commit 7782357 with an empty HOME, ``make run`` took
+   60.3 minutes of wall time with 7 of 8 cores busy with other simulations,
+   and the sequence's ngspice run alone used about 60 CPU-minutes, against 33
+   minutes for the whole target before on a quieter machine. The model bench
+   beside it ended long before. It printed the summary below. The sequence
+   bench's time-out is 60 minutes, so on a loaded machine its run comes close
+   to being stopped.
+
+   .. code-block:: text
+
+      Transistor run at typical, masks of 4 REF cycles: N_max = 15, N_min = 15, DELTA_N = 0, GAIN_LOCK is set and EST_ERROR is clear
+      Fine step measured by the transistor run: a fine range of 6.785 MHz over 255 codes, 26.6 kHz a code
+      Step estimate of the tank model at T = 2^15 and typical: 28.26 kHz against a true mean step of 28.34 kHz, 0.29 % off (MSB 9, LSB 19, 2.440 GHz)
+      DELTA_N of the transistor run counts in steps of 627 kHz a fine code, so it shows that the sequence runs, not the step
+
+   The measured step lies 6.1 % under the model's true step. At a fixed
+   capacitance change the step grows with the cube of the frequency, and the
+   sequence runs at MSB 8 and LSB 16 (2.39 GHz) against the model's 2.44 GHz,
+   which accounts for 5.4 % of it.
+
+Tank wiring and loop gain
+-------------------------
+
+Estimated wire loads
+   The wire loads of ``spice/wire_loads.spice`` first carried capacitance
+   alone, and wire_core gave the 300 um of metal4 from the core to the coil
+   15 fF a side, below Magic's figure of 24.5 fF at 1 um width. Every rail
+   that carries tank current is now a pi section a side, with half its
+   capacitance at each end and its resistance between them, so the current
+   of each block flows through its own rail. ``spice/dco.spice`` places the
+   core's tank nodes (OUTP, OUTN) at the hub and every other block at the far
+   end of its rail, so the coil sits at the end of wire_core. The rails stay
+   inside dco_tank, and the gm bench therefore still reads the core's
+   admittance against that of the tank with its wiring.
+
+   Resistance and capacitance come from Magic's figures for sky130A (its
+   technology file, typical variant): metal4 47 mohm/sq, 8.42 aF/um2 of area
+   and 36.68 aF/um of fringe an edge to substrate, and metal5 29 mohm/sq,
+   6.32 aF/um2 and 38.85 aF/um. Magic gives no temperature coefficient, so
+   each resistor takes the tc1 of the kit's metal resistor models
+   (3.424e-3/K for metal4, 3.5e-3/K for metal5) about 27 C. End caps and the
+   coupling between the two rails of a pair are left out. The values below
+   are a side.
+
+   ===========  =============================  ======  ==========  ===========  ==========  ==========
+   Wire         Run                            Metal   Width (um)  Length (um)  R at 27 C   C (fF)
+   ===========  =============================  ======  ==========  ===========  ==========  ==========
+   wire_core    core to the coil's terminals   metal5  40          300          0.218 ohm   99.2
+   wire_msb     core to the MSB bank           metal5  20          40           0.058 ohm   8.2
+   wire_lsb     core to the LSB bank           metal4  2           60           1.41 ohm    5.4
+   wire_fine    core to the fine spines        metal5  20          100          0.145 ohm   20.4
+   wire_buffer  core to the buffer inputs      metal4  1           40           1.88 ohm    3.3
+   ===========  =============================  ======  ==========  ===========  ==========  ==========
+
+   The FINE lines (5 fF each), CLK (3 fF) and DIV16 (5 fF) keep their
+   capacitance alone. Each fine bit's P and N units return equal and opposite
+   currents on their shared line, and CLK and DIV16 carry the buffer's and
+   divider's outputs, not tank current.
+
+   The coil's rails carry the coil's whole current. Metal5 is the kit's
+   thickest metal, and its loss falls with width while its capacitance
+   grows. At the all-zero code at slow a differential ohm in series with the
+   coil adds about 0.42 mS of tank loss, and a femtofarad of differential
+   capacitance about 1.5 uS through the lower frequency, so the loss is least
+   near 80 um. That width would have added 38 fF differential more than 40
+   um and left band_high at about its limit, so 40 um was taken. Against
+   the old estimate wire_core costs 84 fF a side (42 fF differential), and
+   the wiring as a whole 96 fF a side (48 fF differential).
+
+   Code 0 of a bank turns its switches on, so at the all-zero code the MSB
+   bank holds 715 fF differential of the tank's 1.70 pF (AC run of the bank
+   alone at slow, 1.93 GHz). Its rail carries about 40 % of the tank current,
+   and on metal4 6 um wide and 120 um long it alone added 0.169 mS. The bank
+   is therefore placed against the core on a short metal5 rail.
+
+Drawn array's metal loss
+   signoff/dco.toml simulates the fine array from its capacitance-only
+   extraction, so no bench of that configuration sees the loss of the
+   array's own rails. wire_fine holds 16.67 kohm across the array's spines,
+   60 uS in the gm bench's convention (current into OUTP and out of OUTN over
+   V(OUTP) - V(OUTN)). It stands for the array's metal loss at the bound of
+   the array's own loss row in signoff/fine_bank.toml (RC extraction,
+   all-zero code, 1.98 GHz), so it is a bound and not a measured figure. The
+   array as first drawn loses 0.18 mS in the same bench, which took the
+   worst sample from 2.130 to 2.002.
+
+Negative conductance with the wire loss
+   The steps below were taken on the row negative_gm's worst sample, slow
+   sample 15, with the deck that ``signoff sim signoff/dco.toml gm --corner
+   slow --samples 30`` wrote for it, run by ngspice with
+   ``ngbehavior=hsa`` and one thread, and the assembly swapped. That deck
+   reproduces signoff's 2.130. The fine array is extracted (capacitance
+   only), the other blocks are on their schematics, and the figures are at
+   the all-zero code, the worse band end in every run.
+
+   ============================================================  ======  ================  ===============
+   Step                                                          Ratio   Tank loss (mS)    Frequency (GHz)
+   ============================================================  ======  ================  ===============
+   Capacitance-only wire loads                                   2.130   2.842             1.959
+   Magic's capacitance, 60 uS for the array, no resistance       2.040   2.968             1.930
+   Resistance of wire_core (metal5, 40 um)                       1.906   3.177             1.927
+   Resistance of every rail, MSB on metal4 6 um x 120 um,        1.781   3.399             1.928
+   fine rails on metal4 10 um x 100 um
+   MSB bank against the core, fine rails on metal5 20 um         1.889   3.206             1.928
+   Tail current 1.4 times, from 35 uA into IBIAS                 2.290   3.220             1.922
+   ============================================================  ======  ================  ===============
+
+   In the fourth step the MSB rail added 0.169 mS, wire_core 0.209 mS, the
+   fine rails 0.049 mS, the LSB rail 0.005 mS and the buffer taps nothing,
+   each found with the other rails' resistance set to 1 mohm.
+
+   The core's conductance grew from 6.05 to 6.76 and 7.37 mS with 30 and
+   35 uA into IBIAS, close to the 0.6th power of the current. The tail was
+   then widened from 140 to 196 fingers and the MSB switches from 16 to 20
+   um, and each change was run as the row is (``signoff sim signoff/dco.toml
+   gm --corner slow --samples 30``, schematic with the array extracted).
+   With 196 fingers the row model_agreement missed at cold (see below), so
+   the tail now has 182 fingers, and the worst sample stands at 2.232, short
+   of the 2.3 aimed at. On the redrawn array, with its 30 fF more, the CI run of
+   1dff25a read 2.199 (sample 15, range 2.199 to 2.410).
+
+   ==============================================  ============  ================  ==============
+   Design                                          Worst sample  Range of 30       Tank loss (mS)
+   ==============================================  ============  ================  ==============
+   Before the wire loss (CI run of cf5414e)        2.130 (15)    2.130 to 2.357    2.842
+   Wire loss, tail of 196 fingers                  2.279 (15)    2.279 to 2.490    3.220 to 3.227
+   Same with MSB switches of 20 um                 2.321 (15)    2.321 to 2.536    3.161 to 3.168
+   Tail of 182 fingers, MSB switches of 20 um      2.232 (15)    2.232 to 2.445    3.158 to 3.166
+   ==============================================  ============  ================  ==============
+
+   A wider MSB switch lowers the bank's loss when on and adds capacitance
+   when off. From AC runs of the bank alone at slow, the loss at 1.93 GHz
+   with every switch on is 389, 281 and 185 uS for switches of 12, 16 and
+   24 um, and the capacitance at 2.6 GHz with every switch off is 51, 66 and
+   94 fF differential. The off-state capacitance costs the all-ones code
+   alone, while a wider wire_core costs both band ends, so the MSB switches
+   were widened rather than the coil's rails.
+
+Rows that the changes can move
+   Each row below was run at its worst corner with ``signoff sim
+   signoff/dco.toml BENCH --corner CORNER``, with the fine array extracted
+   and the other blocks on their schematics. The first figures after the
+   change are those of the design with 196 tail fingers and MSB switches of
+   20 um. The figures before are those of the CI run of cf5414e, at the same
+   corner except buffer_startup, whose worst corner there was cold.
+
+   =================  ==============  ==========  ===========  ===========  =================
+   Row                Bench, corner   Before      196 fingers  182 fingers  Limit
+   =================  ==============  ==========  ===========  ===========  =================
+   negative_gm        gm, slow, 30    2.130       2.321        2.232        at least 2
+   band_high          band, slow      2.619 GHz   2.513 GHz    2.521 GHz    at least 2.48 GHz
+   band_low           band, fast      2.240 GHz   2.173 GHz    not run      at most 2.40 GHz
+   bank_plate_stress  band, fast      1.787 V     1.853 V      not run      at most 1.95 V
+   startup            startup, slow   57.17 ns    78.08 ns     not run      at most 200 ns
+   buffer_startup     startup, slow   62.08 ns    73.83 ns     not run      at most 200 ns
+   lsb_within_fine    tuning, fast    0.569       0.569        0.569        at most 1
+   msb_within_lsb     tuning, fast    0.577       0.564        0.564        at most 1
+   fine_settle        settle, slow    1.778 ns    1.778 ns     1.778 ns     at most 10 ns
+   model_agreement    model, cold     0.412 %     0.5005 %     0.466 %      at most 0.5 %
+   power              counter, tt     3.530 mW    4.577 mW     4.322 mW     at most 5 mW
+   =================  ==============  ==========  ===========  ===========  =================
+
+   The tuning and settling benches hold the banks and the fine array alone,
+   which the tail does not reach, so their figures stand for both designs.
+   The band bench at fast and the start-up bench were not run again with 182
+   fingers. Less tail current lowers the swing and the core's capacitance,
+   so bank_plate_stress moves away from its limit, while band_low, 227 MHz
+   below its limit, moves up. The counter run at tt also counted without
+   error (count_error 0). The band bench at slow gave 1.623 V on the off plates with 182
+   fingers.
+   In the gm bench the small-signal frequencies rose by 0.06 % at the
+   all-zero code and 0.1 % at the all-ones code against 196 fingers. The
+   start-up row, at 78 ns against 200 ns, was not run again either.
+
+   With the MSB switches still at 16 um, band_high at slow was 2.531 GHz.
+   The larger swing raised the peak on an off bank unit's plates at fast by
+   65 mV. The start-up time at slow grew by 21 ns, and its cause was not
+   traced.
+
+   The wire resistance takes Magic's typical sheet resistance at every
+   corner. At the slow corner (resistors high) the kit's metal5 model gives
+   33.6 mohm/sq against 28.5 at typical, and Magic's high variant 36, so the
+   row's figure at slow leaves out 0.03 to 0.05 mS of wire loss, 1 to 2 % of
+   the ratio.
+
+Model agreement at cold with 196 tail fingers
+   With 196 tail fingers the row model_agreement read 0.5005 % at cold
+   against its limit of 0.5 %, at the all-ones code (model 2.55373 GHz
+   against 2.54101 GHz). The error runs from -0.341 % at the all-zero code
+   to +0.500 % at the all-ones code, the pattern of the fixed part that
+   grows with the swing (see the tank model below), and the larger tail
+   raised the swing at the all-ones code to 1.41 V. The tail was cut to 182
+   fingers, which gave 0.466 % at cold (all-ones code, model 2.56375 GHz
+   against 2.55185 GHz, swing 1.36 V).
+
+Slower whole-circuit transients
+   On a machine shared with other runs (load about 9 on 8 cores), the
+   counter run at tt with 196 tail fingers took 27.5 CPU-minutes against
+   16.4 in the CI run of cf5414e, and the start-up run at slow 25.9 minutes
+   of wall time against 12.8. The share of the new rail nodes, the larger
+   swing and the load in this was not separated, so the CI time must be
+   checked on the next full run.
+
+Tail mirror ratio
+   The tail has 182 fingers against the mirror input's 2, a nominal ratio of
+   91. The tail's drain sits 0.17 to 0.62 V below VDD, and the input's 1.0 to
+   1.15 V, so channel-length modulation and the tail's approach to the
+   triode region take the real ratio lower. The table gives it from the
+   operating point of dco_core alone with 25 uA into IBIAS and the coil
+   across the tank nodes, at each corner without mismatch (scratch ngspice
+   runs of the schematic). The ratio is the supply current less the 25 uA,
+   over 25 uA. The columns for 140 and 196 fingers are the design before the
+   change and the one tried first.
+
+   ======  ===========  =========  ==================  ===========  ===========
+   Corner  182 fingers  Tail (mA)  Tail below VDD (V)  196 fingers  140 fingers
+   ======  ===========  =========  ==================  ===========  ===========
+   tt      80.3         2.01       0.44                86.1         62.6
+   slow    79.2         1.98       0.29                84.8         62.1
+   cold    71.8         1.79       0.17                76.2         57.0
+   fast    82.1         2.05       0.62                88.1         63.9
+   ======  ===========  =========  ==================  ===========  ===========
+
+   At cold the tail is close to the triode region, so its current there
+   depends on the supply more than on the reference.
+
+Band top with the wire loads and the redrawn array
+   The wire loads with Magic's capacitance (48 fF differential more), the
+   array's wider rails (30 fF more at slow) and the MSB switches of 20 um
+   were each checked on their own. Together, ``signoff sim signoff/dco.toml
+   band --corner slow`` gave band_high 2.486 GHz, 0.25 % above its row, and
+   band_low 1.913 GHz (schematic with the array extracted, commit 1dff25a).
+   At fast the same deck gave 2.158 and 2.709 GHz. No size was changed for
+   the margin in this change, because narrowing the coil's rails costs loop
+   gain, and the rails lie outside the drawn blocks. It stands in the review
+   table (W8).
+
+   The larger tail raised the swing at fast to 1.323 V differential at the
+   all-ones code and 1.111 V at the all-zero code (1.259 and 1.024 V before),
+   so the plate deck's swing was scaled to match. ``signoff sim
+   signoff/dco.toml plates --corner fast`` then gave 1.844 V on an off MSB
+   plate and 1.907 V of gate-source voltage on an on switch, against 1.95 V.
+
 Tank model
 ----------
 
@@ -752,6 +1281,25 @@ fine       step_max_khz        39.4 (ff_rc_high_cold)         at most 60
 settle     tau_ns              1.87 ns (ff_rc_high_hot)       at most 10 ns
 =========  ==================  =============================  ================
 
+The first run's fine rows, on the schematic, gave the same figure for the
+smallest and the largest step at every crossing (17.7 and 17.8 kHz at
+fast_hot_low_vdd and ss_rc_low_cold), which no run has shown since, so
+they were taken out of its table. The fine bench was run again at each
+crossing on the drawn array (``signoff sim crossings/dco_crossings.toml fine
+--corner NAME``, fine bank extracted, about 2.3 CPU-minutes a crossing).
+Every step lies inside 10 to 60 kHz, and at every crossing the step furthest
+from the mean is the one from code 159 to 160, the carry into bit 5.
+
+================  =================  =================  ===============
+Corner            step_min_khz       step_max_khz       Range (MHz)
+================  =================  =================  ===============
+fast_hot_low_vdd  20.65              21.59              5.325
+ss_rc_low_cold    20.80              21.74              5.364
+ss_rc_low_hot     20.68              21.62              5.333
+ff_rc_high_cold   38.03              39.39              9.787
+ff_rc_high_hot    37.75              39.10              9.715
+================  =================  =================  ===============
+
 The drawn array lowers both band ends, so the all-zero code's margin at
 ss_rc_low_cold grew from 13 to 117 MHz, while the all-ones code's margin at
 ff_rc_high_hot fell from 253 to 102 MHz. The rest of this section gives the
@@ -791,8 +1339,6 @@ fast_hot_low_vdd  divider               div_ratio         16.0000  15.99 to 16.0
 fast_hot_low_vdd  divider (swing=1e-6)  div16_edges       0        at most 0          pass
 fast_hot_low_vdd  tuning                lsb_over_fine     0.68     at most 1          pass
 fast_hot_low_vdd  tuning                msb_over_lsb      0.59     at most 1          pass
-fast_hot_low_vdd  fine                  step_min_khz      17.7     at least 10 kHz    pass
-fast_hot_low_vdd  fine                  step_max_khz      17.7     at most 60 kHz     pass
 fast_hot_low_vdd  settle                tau_ns            1.69     at most 10 ns      pass
 ss_rc_low_cold    band                  f_low_ghz         2.387    at most 2.40 GHz   pass
 ss_rc_low_cold    band                  f_high_ghz        3.178    at least 2.48 GHz  pass
@@ -805,8 +1351,6 @@ ss_rc_low_cold    divider               div_ratio         16.0000  15.99 to 16.0
 ss_rc_low_cold    divider (swing=1e-6)  div16_edges       0        at most 0          pass
 ss_rc_low_cold    tuning                lsb_over_fine     0.67     at most 1          pass
 ss_rc_low_cold    tuning                msb_over_lsb      0.59     at most 1          pass
-ss_rc_low_cold    fine                  step_min_khz      17.8     at least 10 kHz    pass
-ss_rc_low_cold    fine                  step_max_khz      17.8     at most 60 kHz     pass
 ss_rc_low_cold    settle                tau_ns            1.60     at most 10 ns      pass
 ss_rc_low_hot     band                  f_low_ghz         2.353    at most 2.40 GHz   pass
 ss_rc_low_hot     band                  f_high_ghz        3.120    at least 2.48 GHz  pass
@@ -819,8 +1363,6 @@ ss_rc_low_hot     divider               div_ratio         16.0000  15.99 to 16.0
 ss_rc_low_hot     divider (swing=1e-6)  div16_edges       0        at most 0          pass
 ss_rc_low_hot     tuning                lsb_over_fine     0.67     at most 1          pass
 ss_rc_low_hot     tuning                msb_over_lsb      0.59     at most 1          pass
-ss_rc_low_hot     fine                  step_min_khz      17.7     at least 10 kHz    pass
-ss_rc_low_hot     fine                  step_max_khz      17.7     at most 60 kHz     pass
 ss_rc_low_hot     settle                tau_ns            1.78     at most 10 ns      pass
 ff_rc_high_cold   band                  f_low_ghz         2.034    at most 2.40 GHz   pass
 ff_rc_high_cold   band                  f_high_ghz        2.773    at least 2.48 GHz  pass
@@ -833,8 +1375,6 @@ ff_rc_high_cold   divider               div_ratio         16.0000  15.99 to 16.0
 ff_rc_high_cold   divider (swing=1e-6)  div16_edges       0        at most 0          pass
 ff_rc_high_cold   tuning                lsb_over_fine     0.52     at most 1          pass
 ff_rc_high_cold   tuning                msb_over_lsb      0.47     at most 1          pass
-ff_rc_high_cold   fine                  step_min_khz      36.2     at least 10 kHz    pass
-ff_rc_high_cold   fine                  step_max_khz      36.2     at most 60 kHz     pass
 ff_rc_high_cold   settle                tau_ns            1.07     at most 10 ns      pass
 ff_rc_high_hot    band                  f_low_ghz         2.010    at most 2.40 GHz   pass
 ff_rc_high_hot    band                  f_high_ghz        2.733    at least 2.48 GHz  pass
@@ -847,8 +1387,6 @@ ff_rc_high_hot    divider               div_ratio         16.0000  15.99 to 16.0
 ff_rc_high_hot    divider (swing=1e-6)  div16_edges       0        at most 0          pass
 ff_rc_high_hot    tuning                lsb_over_fine     0.52     at most 1          pass
 ff_rc_high_hot    tuning                msb_over_lsb      0.47     at most 1          pass
-ff_rc_high_hot    fine                  step_min_khz      35.9     at least 10 kHz    pass
-ff_rc_high_hot    fine                  step_max_khz      35.9     at most 60 kHz     pass
 ff_rc_high_hot    settle                tau_ns            1.78     at most 10 ns      pass
 ================  ====================  ================  =======  =================  ======
 
@@ -861,15 +1399,15 @@ four corners:
   checked again on the extracted fine bank.
 - The all-ones code runs at 2.733 GHz at ff_rc_high_hot, against 2.775 GHz at
   CI's slow corner.
-- The smallest fine step is 17.7 kHz at fast_hot_low_vdd, against 18.1 kHz at
-  CI's fast corner.
+- The smallest fine step on the drawn array is 20.6 kHz at fast_hot_low_vdd,
+  from the fine bench's run at each crossing given above.
 - The negative conductance is 2.33 times the tank loss at ff_rc_high_hot,
   where the all-zero code sits at 2.02 GHz and the tank loss is 2.65 mS. The
   row's own check at CI's slow corner gives 2.24 in its worst mismatch sample.
 
-The divider_ratio row is taken from a 2.4 GHz drive only. At ss_rc_low_cold
-the all-ones code runs at 3.18 GHz, and no row of this run divides at that
-frequency. The start-up bench shows DIV16 at the tank frequency over 16 at the
+The divider_ratio row of this run was taken from a 2.4 GHz drive only. At
+ss_rc_low_cold the all-ones code ran at 3.18 GHz on the schematic, and no row
+of this run divided at that frequency. The row now runs at 2.4 and 2.9 GHz. The start-up bench shows DIV16 at the tank frequency over 16 at the
 mid code (2.73 GHz at ss_rc_low_cold).
 
 The settle bench finds the 1 % point on the grid of its probe period (0.41

@@ -85,7 +85,7 @@ Second review of the plan
      - Shared gate nodes wired differently per bit make the 127 to 128 step miss its limits after layout
      - high
      - Every fine unit has its own gate node and 40 kohm bias resistor, and only lines and rails run between units
-     - Rows fine_step_min and fine_step_max on the extracted array, which come with the layout and are listed as pending
+     - Rows fine_step_min and fine_step_max and their 30-sample rows on the extracted array, and row fine_step of ``signoff/fine_bank.toml`` on every one of the 255 steps of the drawn array, with its DRC and LVS
    * - C2
      - A START held high restarts the FSM every cycle, and a stale GAIN_LOCK survives a new START
      - medium
@@ -100,7 +100,7 @@ Second review of the plan
      - No configuration checks DRC and LVS of the drawn fine bank
      - medium
      - A configuration of kind analog for the fine bank, with the dco benches using its extracted netlist
-     - Not built yet, listed as pending with the layout
+     - ``signoff/fine_bank.toml`` with its DRC, LVS and extraction checks, and the planted layout fault unit_on_wrong_line that LVS must catch
 
 Changes to the architecture
 ---------------------------
@@ -148,7 +148,7 @@ Changes to the architecture
      - An off bank unit's plates reach 2.5 V at fast against a 1.95 V oxide limit
      - high
      - Plate bias from VMID at 0.65 VDD
-     - Own row bank_plate_stress at every corner, from the band bench at the top code
+     - Own rows bank_plate_stress and bank_switch_stress at every corner, from the plates bench, settled under both band ends' swing
    * - A8
      - Without the co-simulation, DIV16 drives nothing
      - low
@@ -354,3 +354,61 @@ decks of its own. It found no fault in the flow's constraints.
      - low
      - CI time is planned from the measured times of each bench
      - Row ci-wall-time in the pending list and the CPU times in the README
+
+Review of the drawn array's metal and the wire loads
+----------------------------------------------------
+
+The drawn array was extracted with its wire resistance, and the estimated
+wire loads, the divider's clock, the bank plates and the tail mirror were
+read against runs of the built design. The rows below are that review's
+findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - Extracted with resistance, the array's 127 to 128 step is -262 kHz at tt and -172 kHz at fast, because each array row held one side and a line track carried its units' RF current along up to 16 columns to the spine, where P and N currents first met
+     - high
+     - Rows pair across their VSS edge, a P row facing an N row with the same bits, and each unit's drain strap joins the facing unit's across that edge, so the two sides' currents close locally. The 127 to 128 step at tt is now 29.1 kHz, and all 255 steps run 28.1 to 29.6 kHz
+     - Row fine_step of ``signoff/fine_bank.toml`` on the RC netlist at every corner, read from the differential current
+   * - W2
+     - The array's 0.3 um metal4 rails and its spines add 154 to 181 uS of differential tank loss at slow and 1.98 GHz, which the capacitance-only netlist of the whole-circuit benches leaves out, and the gm row's worst sample falls from 2.13 to 2.00
+     - high
+     - Rails of 1.2 um metal4 and both spines of 6 um metal5, which bring the array's loss to 22.5 to 48.2 uS. The gm bench holds 60 uS across the array's spines, the loss row's bound, because its capacitance-only netlist has no rail resistance
+     - Own row fine_loss of ``signoff/fine_bank.toml`` (at most 60 uS at every corner), and row negative_gm with that bound in the tank
+   * - W3
+     - The estimated wire loads carry no resistance, and wire_core gives 15 fF for 300 um of metal4 a side, below Magic's own 24.5 fF at 1 um width
+     - high
+     - Every rail that carries tank current is a pi section with Magic's resistance and capacitance, the coil's rails on metal5 40 um wide (0.218 ohm and 99 fF a side) and the MSB bank against the core. That took the worst sample to 1.78, and a tail of 182 fingers against 140 and MSB switches of 20 um against 16 brought it back to 2.23 on the old array and 2.20 on the redrawn one (CI run of 1dff25a)
+     - Row negative_gm (30 samples at slow) and rows band_low and band_high at every corner
+   * - W4
+     - The divider bench left out the 3 fF clock wire of the assembly. With it, at cold and 0.3 V of swing, DIV16 stops at 2.75 and 2.9 GHz, inside the tuning range that a loop or a modem may use
+     - high
+     - None needed in the circuit. The tank gives the buffer about 0.63 V a side at the band top, and the bench now carries the assembly's wires and runs 0.4 V a side, under the smallest swing in the band. The divider reaches at least 3.35 GHz at every corner there
+     - Own row divider_ratio at 2.4 and 2.9 GHz at every corner
+   * - W5
+     - The band bench read the bank plates' peak in the last nanosecond of 80 ns while VMID still settled, so 1.787 V at fast was low (1.859 V once settled), and the on switches' gate-source voltage of 1.94 V was not read
+     - medium
+     - A deck of the MSB and LSB banks alone runs 400 ns under the tank node's largest excursion read on the band deck at fast, and takes the settled peak of the last 20 ns. The worst plate is 1.844 V and the worst on switch's gate-source voltage 1.907 V, both at fast
+     - Rows bank_plate_stress and bank_switch_stress at every corner (bench plates)
+   * - W6
+     - The tail mirror was described as a ratio of 70, but the tail sits at 0.2 to 0.67 V against the reference near 1.1 V and gives 57 to 64 times the reference
+     - low
+     - The tail is now 182 fingers against the reference's 2, a nominal ratio of 91. Its real ratio, 72 at cold to 82 at fast, is given in the schematic and the design notes
+     - Row power at typical and row negative_gm at slow
+   * - W7
+     - The counter deck ran 450 ns for a 100 ns mask and the sequence deck 800 ns for two, because START rose at 86 ns and each deck ran well past its last reading
+     - medium
+     - The first REF edge follows a shorter reset at 2.5 ns, START rises at 65 ns, the earliest that the reset and START synchronisers take as an edge, the counter deck stops 7.5 ns after its reading (385 ns) and the sequence deck 22.5 ns after GAIN_LOCK (725 ns)
+     - Rows counter, power, sequence, sequence_lock and sequence_fine_range, and the CPU times in the README
+   * - W8
+     - Magic's capacitance in the wire loads (48 fF differential more than the old estimate), the array's wider rails (30 fF more at slow) and the wider MSB switches lower the all-ones code at slow to 2.486 GHz, 0.25 % above the 2.48 GHz row
+     - medium
+     - None yet. The coil's rails are the largest share, and narrowing them costs loop gain, so the margin is to be won back when the core and banks are drawn
+     - Row band_high at every corner

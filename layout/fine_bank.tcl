@@ -5,10 +5,11 @@ set pitch 9.0          ;# unit cell, square: the series MIM keeps 1.34 um (capm.
 set columns 16         ;# active units a row, each row one side
 set grid_rows 16       ;# a side is a 16 x 16 grid
 set track_y0 3.9       ;# LINE[0] track centre, just above the gate contact
-set track_pitch 0.46   ;# metal2 0.2 wide, so LINE[7] ends 1.63 um below the rail
+set track_pitch 0.46   ;# metal2 0.2 wide, so LINE[7] ends 1.08 um below the rail
 set track_width 0.2
 set vdd_y 3.2
-set rail_width 0.3     ;# metal4 minimum, centred on the cell's top edge
+set rail_width 1.2     ;# metal4 on the cell's top edge, up to the series MIMs' bottom plates, for the loss
+set spine_width 6.0    ;# metal5, both tank spines alike, for the loss
 
 proc rect {layer x1 y1 x2 y2} {
     box ${x1}um ${y1}um ${x2}um ${y2}um
@@ -55,6 +56,11 @@ proc draw_unit {name bit} {
     # Each strap takes its own via to the line, because a metal1 join over the top sat 0.75 um from the rail.
     rect metal1 5.85 3.8 6.28 7.75
     rect metal1 8.2 3.8 8.63 7.75
+
+    # Run the drain strap down to the VSS edge, where it meets the facing unit's
+    # The facing row holds the other side's unit of the same bit, so the two units' RF currents
+    # close across the edge and not through the line tracks and spines.
+    rect metal1 8.32 0 8.63 3.8
 
     # Join gate contact, resistor head and the gate's via stack
     rect metal1 4.45 1.0 7.75 1.4
@@ -168,27 +174,28 @@ proc centroid_map {size} {
 }
 
 # Tell the side of an active array row
-# Active rows pair up about a shared rail, and the pairs run P N N P P N N P and so on, which keeps
-# both sides' centroids on the array's centre with eight rails a side.
+# Active rows pair up about a shared VSS edge, a P row facing an N row, and the rows run
+# P N N P P N N P and so on, so that rows of one side share each rail between pairs. Both sides'
+# centroids then sit on the array's centre. P has the two outer rails, which serve one row each.
 proc row_side {row} {
-    expr {(($row - 1) / 2) % 4 == 0 || (($row - 1) / 2) % 4 == 3 ? "P" : "N"}
+    expr {($row / 2) % 2 == 0 ? "P" : "N"}
 }
 
 # Give the height of a point of a unit in its array row
-# The upper row of a pair is mirrored, so that both rows of a pair face their rail. The dummy rows
-# face the array with their VSS edge.
+# The lower row of a pair is mirrored, so that both rows of a pair face their shared VSS edge.
+# The dummy rows face the outer rails.
 proc row_y {row local} {
-    if {$row % 2 == 0} {
+    if {$row % 2 == 1} {
         return [expr {($row + 1) * $::pitch - $local}]
     }
     expr {$row * $::pitch + $local}
 }
 
-# Place a cell by its lower left corner, mirrored in an upper row
+# Place a cell by its lower left corner, mirrored in a lower row
 proc place {cell column row} {
     box [expr {$column * $::pitch}]um [expr {$row * $::pitch}]um \
         [expr {$column * $::pitch}]um [expr {$row * $::pitch}]um
-    if {$row % 2 == 0} {
+    if {$row % 2 == 1} {
         getcell $cell v child 0 ${::pitch}um
     } else {
         getcell $cell child 0 0
@@ -212,6 +219,7 @@ select top cell
 erase *
 
 # List each side's active rows, bottom up, as its grid rows
+# Both rows of a pair get the same grid row, so facing units always share their bit.
 set map [centroid_map $grid_rows]
 set last_column [expr {$columns + 1}]
 set last_row [expr {2 * $grid_rows + 1}]
@@ -248,8 +256,8 @@ set vdd_x {-3.0 -2.4}    ;# 0.6 um wide and 0.4 um apart, room for a via2 pad
 proc line_x {bit} {
     list [expr {-4.0 - $bit}] [expr {-3.4 - $bit}]
 }
-set outp_x [list [expr {$width + 6.5}] [expr {$width + 7.5}]] ;# metal4, 1 um for 5 mA at 2.44 GHz
-set outn_x [list [expr {$width - 0.4}] [expr {$width + 1.2}]] ;# metal5, its minimum width
+set outn_x [list $width [expr {$width + $spine_width}]]
+set outp_x [list [expr {$width + $spine_width + 10.0}] [expr {$width + 2 * $spine_width + 10.0}]] ;# 10 um apart: at 2 um the spines coupled by 23 fF
 rect metal3 [lindex $vss_x 0] 0 [lindex $vss_x 1] $height
 rect metal3 [lindex $vdd_x 0] 0 [lindex $vdd_x 1] $height
 for {set bit 0} {$bit < 8} {incr bit} {
@@ -262,25 +270,22 @@ for {set row 0} {$row <= $last_row} {incr row} {
     rect metal3 [lindex $vss_x 0] $bottom 0 [expr {$bottom + 0.5}]
 }
 
-# Draw one rail for each pair of active rows
-# Every rail starts at the first top plate, so no rail crosses the spines of the left edge. OUTN's
-# spine sits on metal5 over its own rail ends, and OUTP's rails pass under it at 0.3 um.
+# Draw the rails, one between each two pairs of active rows and one on each outer edge
+# Every rail starts at the first top plate, so no rail crosses the spines of the left edge. Each
+# spine sits on metal5 over its own rail ends, and OUTP's rails pass under OUTN's spine.
 set spine_y [dict create P {} N {}]
-for {set row 1} {$row < $last_row} {incr row 2} {
+set rail_half [expr {$rail_width / 2.0}]
+for {set row 0} {$row < $last_row} {incr row 2} {
     set y [expr {($row + 1) * $pitch}]
-    set side [row_side $row]
-    if {$side eq "P"} {
-        rect metal4 7.0 [expr {$y - $rail_width / 2.0}] [lindex $outp_x 0] [expr {$y + $rail_width / 2.0}]
-        dict lappend spine_y P [expr {$y - $rail_width / 2.0}] [expr {$y + $rail_width / 2.0}]
-    } else {
-        rect metal4 7.0 [expr {$y - $rail_width / 2.0}] $width [expr {$y + $rail_width / 2.0}]
-        via via4 [expr {$width + 0.4}] $y 1.18 1.2 metal4 metal5
-        dict lappend spine_y N [expr {$y - 0.8}] [expr {$y + 0.8}]
-    }
+    set side [row_side [expr {max($row, 1)}]]
+    set spine [expr {$side eq "P" ? $outp_x : $outn_x}]
+    rect metal4 7.0 [expr {$y - $rail_half}] [lindex $spine 1] [expr {$y + $rail_half}]
+    rect via4 [expr {[lindex $spine 0] + 0.3}] [expr {$y - 0.59}] [expr {[lindex $spine 1] - 0.3}] [expr {$y + 0.59}]
+    dict lappend spine_y $side [expr {$y - 0.8}] [expr {$y + 0.8}]
 }
-foreach side {P N} spine [list $outp_x $outn_x] layer {metal4 metal5} {
+foreach side {P N} spine [list $outp_x $outn_x] {
     set ends [lsort -real [dict get $spine_y $side]]
-    rect $layer [lindex $spine 0] [lindex $ends 0] [lindex $spine 1] [lindex $ends end]
+    rect metal5 [lindex $spine 0] [lindex $ends 0] [lindex $spine 1] [lindex $ends end]
 }
 
 # Draw the tracks of each active row
@@ -304,7 +309,7 @@ port_label VDD metal3 [lindex $vdd_x 0] $label_y [lindex $vdd_x 1] [expr {$label
 for {set bit 0} {$bit < 8} {incr bit} {
     port_label LINE\[$bit\] metal3 [lindex [line_x $bit] 0] $label_y [lindex [line_x $bit] 1] [expr {$label_y + 1}]
 }
-port_label OUTP metal4 [lindex $outp_x 0] $label_y [lindex $outp_x 1] [expr {$label_y + 1}]
+port_label OUTP metal5 [lindex $outp_x 0] $label_y [lindex $outp_x 1] [expr {$label_y + 1}]
 port_label OUTN metal5 [lindex $outn_x 0] $label_y [lindex $outn_x 1] [expr {$label_y + 1}]
 
 save fine_bank

@@ -20,11 +20,11 @@ xtank VDD VSS OUTP OUTN MSB[3] MSB[2] MSB[1] MSB[0] LSB[4] LSB[3] LSB[2] LSB[1] 
 + LSB[4] LSB[3] LSB[2] LSB[1] LSB[0]
 + FINE[7] FINE[6] FINE[5] FINE[4] FINE[3] FINE[2] FINE[1] FINE[0] DIV16
 
-* tank
-xcoil OUTP OUTN VSS coil
-xmsb VDD VSS OUTP OUTN MSB[3] MSB[2] MSB[1] MSB[0] msb_bank
-xlsb VDD VSS OUTP OUTN LSB[4] LSB[3] LSB[2] LSB[1] LSB[0] lsb_bank
-xfine VDD VSS OUTP OUTN LINE7 LINE6 LINE5 LINE4 LINE3 LINE2 LINE1 LINE0 fine_bank
+* tank, each block at the far end of its own rails from the core
+xcoil COILP COILN VSS coil
+xmsb VDD VSS MSBP MSBN MSB[3] MSB[2] MSB[1] MSB[0] msb_bank
+xlsb VDD VSS LSBP LSBN LSB[4] LSB[3] LSB[2] LSB[1] LSB[0] lsb_bank
+xfine VDD VSS FINEP FINEN LINE7 LINE6 LINE5 LINE4 LINE3 LINE2 LINE1 LINE0 fine_bank
 
 * fine lines
 xin7 FINE[7] VSS VSS VDD VDD IN7 sky130_fd_sc_hd__buf_1
@@ -39,14 +39,14 @@ xdriver VDD VSS IN7 IN6 IN5 IN4 IN3 IN2 IN1 IN0
 + LINE7 LINE6 LINE5 LINE4 LINE3 LINE2 LINE1 LINE0 fine_driver
 
 * output buffer and divider
-xbuffer VDD VSS OUTP OUTN CLK BUFFER_BIAS BUFFER_BIAS dco_buffer
+xbuffer VDD VSS BUFP BUFN CLK BUFFER_BIAS BUFFER_BIAS dco_buffer
 xdivider VDD VSS CLK DIV16_RAW tspc_div16
 xout DIV16_RAW VSS VSS VDD VDD DIV16 sky130_fd_sc_hd__buf_1
 
-* estimated wiring
-xwire_core OUTP OUTN VSS wire_core
-xwire_msb OUTP OUTN VSS wire_msb
-xwire_lsb OUTP OUTN VSS wire_lsb
-xwire_fine OUTP OUTN LINE7 LINE6 LINE5 LINE4 LINE3 LINE2 LINE1 LINE0 VSS wire_fine
-xwire_buffer OUTP OUTN CLK DIV16_RAW VSS wire_buffer
+* estimated wiring, from the core's tank nodes (OUTP, OUTN) out to each block
+xwire_core OUTP OUTN COILP COILN VSS wire_core
+xwire_msb OUTP OUTN MSBP MSBN VSS wire_msb
+xwire_lsb OUTP OUTN LSBP LSBN VSS wire_lsb
+xwire_fine OUTP OUTN FINEP FINEN LINE7 LINE6 LINE5 LINE4 LINE3 LINE2 LINE1 LINE0 VSS wire_fine
+xwire_buffer OUTP OUTN BUFP BUFN CLK DIV16_RAW VSS wire_buffer
 .ends

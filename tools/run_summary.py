@@ -8,17 +8,23 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from model import count  # noqa: E402
 
-NAMES = ("count_1", "count_2", "delta_n", "gain_lock", "est_error", "freq_1_ghz", "freq_2_ghz")
+SEQUENCE_NAMES = ("count_1", "count_2", "delta_n", "gain_lock", "est_error", "fine_range_mhz")
+MODEL_NAMES = ("estimated_step_khz", "true_step_khz", "step_error_pct", "estimation_msb", "estimation_lsb",
+               "estimation_ghz")
 
 
-def read_figures(path):
+def read_figures(path, names):
+    # Take each "name = value" line, the last one where a name repeats
     figures = {}
     with open(path) as log:
         for line in log:
             name, equals, value = line.partition("=")
-            if equals and name.strip() in NAMES:
-                figures[name.strip()] = float(value)
-    missing = [name for name in NAMES if name not in figures]
+            if equals and name.strip() in names:
+                try:
+                    figures[name.strip()] = float(value)
+                except ValueError:
+                    raise ValueError(f"{path}: {name.strip()} reads {value.strip()!r}") from None
+    missing = [name for name in names if name not in figures]
     if missing:
         raise ValueError(f"{path}: no {', '.join(missing)}")
     return figures
@@ -30,26 +36,39 @@ def flag(value, name):
     return "set" if value == 1 else "clear"
 
 
-def summary(figures, cycles):
-    step_khz = count.estimated_step_hz(figures["delta_n"], cycles) / 1e3
-    tank_khz = (figures["freq_1_ghz"] - figures["freq_2_ghz"]) * 1e6 / count.FINE_CODES
+def summary(sequence, model, cycles):
+    measured_khz = sequence["fine_range_mhz"] * 1e3 / count.FINE_CODES
+    if measured_khz <= 0:
+        raise ValueError(f"fine range of {sequence['fine_range_mhz']} MHz, the bank did not move the tank")
+    resolution_khz = count.estimated_step_hz(1, cycles) / 1e3
     return [
-        f"N_max = {figures['count_1']:.0f}, N_min = {figures['count_2']:.0f}, DELTA_N = {figures['delta_n']:.0f} over a mask of {cycles} REF cycles",
-        f"step estimate 16 DELTA_N / (255 T) = {step_khz:.1f} kHz",
-        f"tank frequency inside the masks {figures['freq_1_ghz']:.4f} and {figures['freq_2_ghz']:.4f} GHz, a mean fine step of {tank_khz:.1f} kHz",
-        f"GAIN_LOCK is {flag(figures['gain_lock'], 'gain_lock')} and EST_ERROR is {flag(figures['est_error'], 'est_error')}",
+        f"Transistor run at typical, masks of {cycles} REF cycles: N_max = {sequence['count_1']:.0f}, "
+        f"N_min = {sequence['count_2']:.0f}, DELTA_N = {sequence['delta_n']:.0f}, "
+        f"GAIN_LOCK is {flag(sequence['gain_lock'], 'gain_lock')} and EST_ERROR is {flag(sequence['est_error'], 'est_error')}",
+        f"Fine step measured by the transistor run: a fine range of {sequence['fine_range_mhz']:.3f} MHz "
+        f"over {count.FINE_CODES} codes, {measured_khz:.1f} kHz a code",
+        f"Step estimate of the tank model at T = 2^15 and typical: {model['estimated_step_khz']:.2f} kHz "
+        f"against a true mean step of {model['true_step_khz']:.2f} kHz, {model['step_error_pct']:.2f} % off "
+        f"(MSB {model['estimation_msb']:.0f}, LSB {model['estimation_lsb']:.0f}, {model['estimation_ghz']:.3f} GHz)",
+        f"DELTA_N of the transistor run counts in steps of {resolution_khz:.0f} kHz a fine code, "
+        "so it shows that the sequence runs, not the step",
     ]
 
 
 def main():
     parser = argparse.ArgumentParser(prog="run_summary")
-    parser.add_argument("log", help="the sequence bench's post.log")
-    parser.add_argument("--cycles", type=int, required=True, help="MASK_CYCLES of the run")
+    parser.add_argument("sequence", help="the sequence bench's post.log")
+    parser.add_argument("model", help="the model bench's log")
+    parser.add_argument("--cycles", type=int, required=True, help="MASK_CYCLES of the transistor run")
     args = parser.parse_args()
-    for line in summary(read_figures(args.log), args.cycles):
+    try:
+        lines = summary(read_figures(args.sequence, SEQUENCE_NAMES), read_figures(args.model, MODEL_NAMES),
+                        args.cycles)
+    except (OSError, ValueError) as error:
+        print(f"run_summary: {error}", file=sys.stderr)
+        sys.exit(1)
+    for line in lines:
         print(line)
-    if args.cycles < 2**14:
-        print(f"note: a mask of {args.cycles} cycles leaves DELTA_N about one count of quantisation, and a 3 % estimate needs at least 2^14 cycles")
 
 
 if __name__ == "__main__":

@@ -31,7 +31,7 @@ C {lab_pin.sym} 680 200 0 0 {name=l10 lab=gp}
 C {lab_pin.sym} 720 200 0 1 {name=l11 lab=VSS}
 C {lab_pin.sym} 720 170 0 1 {name=l12 lab=FB_OUT}
 C {lab_pin.sym} 720 230 0 1 {name=l13 lab=VSS}
-T {2 um: CLK still reaches 1.43 V of 1.7 V at 2.9 GHz, cold, 0.3 V swing} 800 180 0 0 0.2 0.2 {}
+T {2 um: CLK reaches the rail at 2.9 GHz and cold from 0.48 V of swing a side, 3 fF clock wire included} 800 180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 0 0 0 {name=MPP2 W=2 L=0.15 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1580 0 0 0 {name=l14 lab=FB_OUT}
 C {lab_pin.sym} 1620 0 0 1 {name=l15 lab=VDD}
@@ -64,7 +64,7 @@ C {lab_pin.sym} 680 900 0 0 {name=l31 lab=gn}
 C {lab_pin.sym} 720 900 0 1 {name=l32 lab=VSS}
 C {lab_pin.sym} 720 870 0 1 {name=l33 lab=yn}
 C {lab_pin.sym} 720 930 0 1 {name=l34 lab=VSS}
-T {2 um: CLK still reaches 1.43 V of 1.7 V at 2.9 GHz, cold, 0.3 V swing} 800 880 0 0 0.2 0.2 {}
+T {2 um: CLK reaches the rail at 2.9 GHz and cold from 0.48 V of swing a side, 3 fF clock wire included} 800 880 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 700 0 0 {name=MPN2 W=2 L=0.15 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1580 700 0 0 {name=l35 lab=yn}
 C {lab_pin.sym} 1620 700 0 1 {name=l36 lab=VDD}

@@ -50,12 +50,12 @@ C {lab_pin.sym} 220 590 0 1 {name=l19 lab=VSS}
 C {lab_pin.sym} 220 560 0 1 {name=l20 lab=VSS}
 T {enable inverter, minimum size, drives two small gates} 240 500 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/pfet_01v8.sym} 700 0 0 0 {name=MTAIL W=784 L=0.35 nf=140 mult=1 ad=113.68 as=115.304 pd=824.6 ps=836.38 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 700 0 0 0 {name=MTAIL W=1019.2 L=0.35 nf=182 mult=1 ad=147.784 as=149.408 pd=1071.98 ps=1083.76 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 720 -30 0 1 {name=l21 lab=VDD}
 C {lab_pin.sym} 680 0 0 0 {name=l22 lab=TAIL_GATE}
 C {lab_pin.sym} 720 30 0 1 {name=l23 lab=TAIL}
 C {lab_pin.sym} 720 0 0 1 {name=l24 lab=VDD}
-T {70 fingers of the mirror input, 1.75 mA for gmn + gmp of 14 mS at slow} 740 -10 0 0 0.2 0.2 {}
+T {91 times the mirror input's fingers for the negative gm at slow with the wire loss. The real ratio is 72 to 82 (80 at typical, 2.0 mA), because the tail's drain sits 0.17 to 0.62 V below VDD while the input's sits 1.0 to 1.15 V below.} 740 -10 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 150 0 0 {name=MP1 W=120 L=0.35 nf=24 mult=1 ad=17.4 as=18.85 pd=126.96 ps=137.54 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 720 120 0 1 {name=l25 lab=TAIL}

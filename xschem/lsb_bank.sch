@@ -10,7 +10,7 @@ C {iopin.sym} 0 -70 0 0 {name=p2 lab=VSS}
 C {iopin.sym} 0 -40 0 0 {name=p3 lab=OUTP}
 C {iopin.sym} 0 -10 0 0 {name=p4 lab=OUTN}
 C {ipin.sym} 0 20 0 0 {name=p5 lab=LSB[4:0]}
-T {Each unit is a MIM pair with a switch between its bottom plates. A unit that is off has its plates pulled to VDD, so the switch sees Vgs = -VDD and its junctions stay reverse biased over the swing.} 0 60 0 0 0.2 0.2 {}
+T {Each unit is a MIM pair with a switch between its bottom plates. A unit that is off has its plates biased from VMID (0.65 VDD) through its resistors and its switch gate at 0 V, so the switch sees Vgs of about -0.65 VDD and its junctions stay reverse biased over the swing.} 0 60 0 0 0.2 0.2 {}
 
 T {unit 5.2 fF per side, 2.2 fF differential step} 200 -130 0 0 0.2 0.2 {}
 T {switch 1 um, Q near 90 against the unit} 200 -110 0 0 0.2 0.2 {}

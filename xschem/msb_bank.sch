@@ -10,10 +10,10 @@ C {iopin.sym} 0 -70 0 0 {name=p2 lab=VSS}
 C {iopin.sym} 0 -40 0 0 {name=p3 lab=OUTP}
 C {iopin.sym} 0 -10 0 0 {name=p4 lab=OUTN}
 C {ipin.sym} 0 20 0 0 {name=p5 lab=MSB[3:0]}
-T {Each unit is a MIM pair with a switch between its bottom plates. A unit that is off has its plates pulled to VDD, so the switch sees Vgs = -VDD and its junctions stay reverse biased over the swing.} 0 60 0 0 0.2 0.2 {}
+T {Each unit is a MIM pair with a switch between its bottom plates. A unit that is off has its plates biased from VMID (0.65 VDD) through its resistors and its switch gate at 0 V, so the switch sees Vgs of about -0.65 VDD and its junctions stay reverse biased over the swing.} 0 60 0 0 0.2 0.2 {}
 
 T {unit of 16 LSB units, 83 fF per side} 200 -130 0 0 0.2 0.2 {}
-T {switch 16 um, the LSB switch scaled with its unit} 200 -110 0 0 0.2 0.2 {}
+T {switch 20 um, a quarter over the LSB switch scaled with its unit, because the bank carries about 40 % of the tank current at the all-zero code} 200 -110 0 0 0.2 0.2 {}
 T {bias 50 kohm, 45 uS across the tank with every bit off} 200 -90 0 0 0.2 0.2 {}
 T {control inverters near minimum, one pair per bit} 200 -70 0 0 0.2 0.2 {}
 T {The plate bias inverters run from VMID (0.65 VDD), so an off unit's plates swing about 0.6 to 1.85 V and no switch sees more than 1.95 V. At VDD the plates reached 2.5 V at fast.} 1200 -130 0 0 0.2 0.2 {}
@@ -58,7 +58,7 @@ C {lab_pin.sym} 600 130 0 1 {name=l0_18 lab=PLATEP0}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 700 100 0 0 {name=CN0 W=6.3 L=6.3 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 700 70 0 1 {name=l0_19 lab=OUTN}
 C {lab_pin.sym} 700 130 0 1 {name=l0_20 lab=PLATEN0}
-C {sky130_fd_pr/nfet_01v8.sym} 800 200 0 0 {name=MSW0 W=16 L=0.15 nf=4 mult=1 ad=2.32 as=3.48 pd=17.16 ps=25.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 800 200 0 0 {name=MSW0 W=20 L=0.15 nf=4 mult=1 ad=2.9 as=4.35 pd=21.16 ps=31.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 170 0 1 {name=l0_21 lab=PLATEP0}
 C {lab_pin.sym} 780 200 0 0 {name=l0_22 lab=GATE0}
 C {lab_pin.sym} 820 230 0 1 {name=l0_23 lab=PLATEN0}
@@ -98,7 +98,7 @@ C {lab_pin.sym} 600 430 0 1 {name=l1_18 lab=PLATEP1}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 700 400 0 0 {name=CN1[1:0] W=6.3 L=6.3 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 700 370 0 1 {name=l1_19 lab=OUTN}
 C {lab_pin.sym} 700 430 0 1 {name=l1_20 lab=PLATEN1}
-C {sky130_fd_pr/nfet_01v8.sym} 800 500 0 0 {name=MSW1[1:0] W=16 L=0.15 nf=4 mult=1 ad=2.32 as=3.48 pd=17.16 ps=25.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 800 500 0 0 {name=MSW1[1:0] W=20 L=0.15 nf=4 mult=1 ad=2.9 as=4.35 pd=21.16 ps=31.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 470 0 1 {name=l1_21 lab=PLATEP1}
 C {lab_pin.sym} 780 500 0 0 {name=l1_22 lab=GATE1}
 C {lab_pin.sym} 820 530 0 1 {name=l1_23 lab=PLATEN1}
@@ -138,7 +138,7 @@ C {lab_pin.sym} 600 730 0 1 {name=l2_18 lab=PLATEP2}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 700 700 0 0 {name=CN2[3:0] W=6.3 L=6.3 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 700 670 0 1 {name=l2_19 lab=OUTN}
 C {lab_pin.sym} 700 730 0 1 {name=l2_20 lab=PLATEN2}
-C {sky130_fd_pr/nfet_01v8.sym} 800 800 0 0 {name=MSW2[3:0] W=16 L=0.15 nf=4 mult=1 ad=2.32 as=3.48 pd=17.16 ps=25.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 800 800 0 0 {name=MSW2[3:0] W=20 L=0.15 nf=4 mult=1 ad=2.9 as=4.35 pd=21.16 ps=31.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 770 0 1 {name=l2_21 lab=PLATEP2}
 C {lab_pin.sym} 780 800 0 0 {name=l2_22 lab=GATE2}
 C {lab_pin.sym} 820 830 0 1 {name=l2_23 lab=PLATEN2}
@@ -178,7 +178,7 @@ C {lab_pin.sym} 600 1030 0 1 {name=l3_18 lab=PLATEP3}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 700 1000 0 0 {name=CN3[7:0] W=6.3 L=6.3 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 700 970 0 1 {name=l3_19 lab=OUTN}
 C {lab_pin.sym} 700 1030 0 1 {name=l3_20 lab=PLATEN3}
-C {sky130_fd_pr/nfet_01v8.sym} 800 1100 0 0 {name=MSW3[7:0] W=16 L=0.15 nf=4 mult=1 ad=2.32 as=3.48 pd=17.16 ps=25.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 800 1100 0 0 {name=MSW3[7:0] W=20 L=0.15 nf=4 mult=1 ad=2.9 as=4.35 pd=21.16 ps=31.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 1070 0 1 {name=l3_21 lab=PLATEP3}
 C {lab_pin.sym} 780 1100 0 0 {name=l3_22 lab=GATE3}
 C {lab_pin.sym} 820 1130 0 1 {name=l3_23 lab=PLATEN3}

@@ -28,60 +28,61 @@ without a loop.
 ## Results
 
 The table below is `spec/table.md` of a run of `.ci/run` on a clean clone of
-commit cf5414e with an empty HOME (`signoff run signoff/dco.toml`, every
+commit 1dff25a with an empty HOME (`signoff run signoff/dco.toml`, every
 corner: tt, slow, cold and fast), with its status words widened to say where
 the fine bank was extracted. The fine bank is drawn, and every bench that holds
 it (band, tuning, fine, settle, start-up, gm, counter, sequence and model)
-simulates its extracted layout. The other blocks are not drawn yet and are
-simulated from their schematics with estimated wire loads, which signoff's "on
-the schematic" says. The model rows come from the Python model and its block
+simulates its capacitance-only extraction, because its RC netlist makes the
+whole-tank transients five or more times slower. Its resistance is signed off
+in its own configuration, and the whole-circuit benches hold its metal loss at
+that row's bound of 60 uS. The other blocks are not drawn yet and are
+simulated from their schematics with estimated wire loads, which carry the
+resistance and capacitance of their metal and which signoff's "on the
+schematic" says. The model rows come from the Python model and its block
 runs, the logic rows from the Icarus testbench of the RTL, and the flow rows
-from the stock OpenROAD flow's reports of the routed logic. That run ended in
-`SIGNOFF PASS` for both configurations: 29 of 29 rows met and the three planted
-faults caught in dco.toml, and DRC, LVS, the fine steps and the layout fault
-in fine_bank.toml. 228 tests passed, and .ci/run exited 0. A second run on a
-clean clone of commit 7077bfe, which changes only documents, the datasheet
-tools with their tests, and the logic testbench's code, gave the same table,
-`SIGNOFF PASS` for both configurations and 229 tests passed, in 55 minutes.
+from the stock OpenROAD flow's reports of the routed logic. In that run the
+spec check of dco.toml met 30 of 30 rows. Both configurations ended in `SIGNOFF PASS`, with the three planted faults of dco.toml and the layout fault of fine_bank.toml caught, 241 tests passed, and .ci/run exited 0.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Frequency with MSB, LSB and FINE all zero (transistors, fine bank extracted) | at most 2.4 | 2.24 | GHz | fast | 1.9681 | 2.24 | met, fine bank extracted, rest on the schematic |
-| Frequency with MSB, LSB and FINE all ones (transistors, fine bank extracted) | at least 2.48 | 2.6189 | GHz | slow | 2.6189 | 2.8887 | met, fine bank extracted, rest on the schematic |
-| Largest LSB step over the fine range, from the banks' capacitance at 2.44 GHz (transistors, fine bank extracted) | at most 1 | 0.56894 |  | fast | 0.48579 | 0.56894 | met, fine bank extracted, rest on the schematic |
-| Largest MSB step over the LSB range plus the fine range, from the banks' capacitance at 2.44 GHz (transistors, fine bank extracted) | at most 1 | 0.57675 |  | fast | 0.46962 | 0.57675 | met, fine bank extracted, rest on the schematic |
-| Smallest of the 255 fine steps, from the bank's capacitance at 2.44 GHz (fine bank extracted) | at least 10 | 21.114 | kHz | fast | 21.114 | 38.007 | met, extracted |
-| Largest of the 255 fine steps, from the bank's capacitance at 2.44 GHz (fine bank extracted) | at most 60 | 39.368 | kHz | cold | 22.082 | 39.368 | met, extracted |
-| Smallest fine step in 30 mismatch samples at typical (fine bank extracted) | at least 10 | 22.52 | kHz | tt sample 3 | 22.52 | 27.977 | met, extracted |
-| Largest fine step in 30 mismatch samples at typical (fine bank extracted) | at most 60 | 33.925 | kHz | tt sample 13 | 29.378 | 33.925 | met, extracted |
-| Time from EN to 80 % of the final differential amplitude, from seeded noise sized by .noise (transistors) | at most 200 | 57.169 | ns | slow | 49.58 | 57.169 | met, fine bank extracted, rest on the schematic |
-| Time from EN until DIV16 toggles at the tank frequency over 16, through the self-biased buffer (transistors) | at most 200 | 62.081 | ns | cold | 46.17 | 62.081 | met, fine bank extracted, rest on the schematic |
-| Phase margin of the buffer's self-bias loop, broken at its feedback resistor (transistors) | at least 45 | 66.566 | deg | cold | 66.566 | 91.658 | met on the schematic |
-| Small-signal negative conductance over the tank loss, worse band end (transistors) | at least 2 | 2.13 |  | slow sample 15 | 2.13 | 2.3566 | met, fine bank extracted, rest on the schematic |
-| Counter reading against the model's divided count over a 100 ns mask (transistors with d_cosim) | at most 1 | 0 |  | tt | 0 | 0 | met, fine bank extracted, rest on the schematic |
-| Supply power of the oscillating, dividing circuit (transistors) | at most 5 | 3.5302 | mW | tt | 3.5302 | 3.5302 | met, fine bank extracted, rest on the schematic |
 | Both counts of the estimation sequence against the model's divided counts (transistors with d_cosim) | at most 1 | 0 |  | tt | 0 | 0 | met, fine bank extracted, rest on the schematic |
 | GAIN_LOCK at the end of the sequence, 1 when set (transistors with d_cosim) | at least 1 | 1 |  | tt | 1 | 1 | met, fine bank extracted, rest on the schematic |
-| Tank frequency during the FINE all-high mask less that during the all-low mask, 255 fine steps of 10 to 60 kHz (transistors with d_cosim) | at least 2.55, at most 15.3 | 6.7853 | MHz | tt | 6.7853 | 6.7853 | met, fine bank extracted, rest on the schematic |
-| Estimated step against the true mean fine step with a mask of 2^15 reference cycles (model) | at most 3 | 0.48437 | % | fast | 0.28069 | 0.48437 | met, fine bank extracted, rest on the schematic |
-| Model frequency against the transistors, worst of five codes (model and transistors) | at most 0.5 | 0.41243 | % | cold | 0.2853 | 0.41243 | met, fine bank extracted, rest on the schematic |
-| Leeson estimate at 1 MHz offset from .noise (model, an estimate) | at most -115 | -119.38 | dBc/Hz | slow | -120.85 | -119.38 | met, fine bank extracted, rest on the schematic (stretch) |
+| Tank frequency during the FINE all-high mask less that during the all-low mask, 255 fine steps of 10 to 60 kHz (transistors with d_cosim) | at least 2.55, at most 15.3 | 6.0505 | MHz | tt | 6.0505 | 6.0505 | met, fine bank extracted, rest on the schematic |
+| Counter reading against the model's divided count over a 100 ns mask (transistors with d_cosim) | at most 1 | 0 |  | tt | 0 | 0 | met, fine bank extracted, rest on the schematic |
+| Supply power of the oscillating, dividing circuit (transistors) | at most 5 | 4.32 | mW | tt | 4.32 | 4.32 | met, fine bank extracted, rest on the schematic |
+| Time from EN to 80 % of the final differential amplitude, from seeded noise sized by .noise (transistors) | at most 200 | 73.36 | ns | slow | 64.307 | 73.36 | met, fine bank extracted, rest on the schematic |
+| Time from EN until DIV16 toggles at the tank frequency over 16, through the self-biased buffer (transistors) | at most 200 | 73.343 | ns | cold | 66.138 | 73.343 | met, fine bank extracted, rest on the schematic |
+| Phase margin of the buffer's self-bias loop, broken at its feedback resistor (transistors) | at least 45 | 66.566 | deg | cold | 66.566 | 91.658 | met on the schematic |
+| Small-signal negative conductance over the tank loss, worse band end (transistors) | at least 2 | 2.1994 |  | slow sample 15 | 2.1994 | 2.4103 | met, fine bank extracted, rest on the schematic |
+| Frequency with MSB, LSB and FINE all zero (transistors, fine bank extracted) | at most 2.4 | 2.158 | GHz | fast | 1.9133 | 2.158 | met, fine bank extracted, rest on the schematic |
+| Frequency with MSB, LSB and FINE all ones (transistors, fine bank extracted) | at least 2.48 | 2.4862 | GHz | slow | 2.4862 | 2.7089 | met, fine bank extracted, rest on the schematic |
+| Largest LSB step over the fine range, from the banks' capacitance at 2.44 GHz (transistors, fine bank extracted) | at most 1 | 0.5538 |  | fast | 0.47825 | 0.5538 | met, fine bank extracted, rest on the schematic |
+| Largest MSB step over the LSB range plus the fine range, from the banks' capacitance at 2.44 GHz (transistors, fine bank extracted) | at most 1 | 0.56242 |  | fast | 0.45956 | 0.56242 | met, fine bank extracted, rest on the schematic |
+| Estimated step against the true mean fine step with a mask of 2^15 reference cycles (model) | at most 3 | 0.40541 | % | fast | 0.21262 | 0.40541 | met, fine bank extracted, rest on the schematic |
+| Model frequency against the transistors, worst of five codes (model and transistors) | at most 0.5 | 0.45701 | % | cold | 0.30148 | 0.45701 | met, fine bank extracted, rest on the schematic |
+| Leeson estimate at 1 MHz offset from .noise (model, an estimate) | at most -115 | -119.7 | dBc/Hz | slow | -121.24 | -119.7 | met, fine bank extracted, rest on the schematic (stretch) |
+| Smallest of the 255 fine steps, from the bank's capacitance at 2.44 GHz (fine bank extracted) | at least 10 | 20.932 | kHz | fast | 20.932 | 37.545 | met |
+| Largest of the 255 fine steps, from the bank's capacitance at 2.44 GHz (fine bank extracted) | at most 60 | 39.197 | kHz | cold | 22.129 | 39.197 | met |
+| Smallest fine step in 30 mismatch samples at typical (fine bank extracted) | at least 10 | 23.641 | kHz | tt sample 27 | 23.641 | 28.855 | met |
+| Largest fine step in 30 mismatch samples at typical (fine bank extracted) | at most 60 | 32.6 | kHz | tt sample 19 | 29.857 | 32.6 | met |
 | Failed checks of the self-checking logic bench | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Outputs still unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Routing, DRC and antenna violations of the routed logic | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Worst setup slack at slow and fast with a 5 % derate | at least 0 | 0.6898 | ns | tt | 0.6898 | 0.6898 | met |
 | Worst hold slack at slow and fast with a 5 % derate | at least 0 | 0.1669 | ns | tt | 0.1669 | 0.1669 | met |
 | Bit 7 of the fine bank, time to settle within 1 % of its capacitance step over ln(100), driver included (transistors) | at most 10 | 1.7779 | ns | slow | 1.155 | 1.7779 | met, fine bank extracted, rest on the schematic |
-| Tank frequency over DIV16 frequency, buffer and divider from a 2.4 GHz tank swing (transistors) | at least 15.99, at most 16.01 | 16 |  | slow | 16 | 16 | met on the schematic |
+| Tank frequency over DIV16 frequency, buffer and divider from a tank swing of 0.4 V a side at 2.4 GHz and at the band top (transistors) | at least 15.99, at most 16.01 | 16 |  | slow fin=2400000000.0 | 16 | 16 | met on the schematic |
 | DIV16 edges after 20 ns with no tank swing, so that a stopped oscillator gives no count (transistors) | at most 0 | 0 |  | tt swing=1e-06 | 0 | 0 | met on the schematic |
 | DIV16 edges after 20 ns with no tank swing in 30 mismatch samples at typical and cold (transistors) | at most 0 | 0 |  | tt swing=1e-06 sample 1 | 0 | 0 | met on the schematic |
-| Peak voltage on an off MSB or LSB unit's bottom plate at the top code, against the kit's 1.95 V limit for nfet_01v8 (transistors) | at most 1.95 | 1.7871 | V | fast | 1.5925 | 1.7871 | met, fine bank extracted, rest on the schematic |
+| Settled peak voltage on an off MSB or LSB unit's bottom plate under the top code's swing, against the kit's 1.95 V limit for nfet_01v8 (transistors) | at most 1.95 | 1.8442 | V | fast | 1.7237 | 1.8442 | met on the schematic |
+| Settled peak gate-source voltage of an on MSB or LSB switch under the bottom code's swing, against the kit's 1.95 V limit for nfet_01v8 (transistors) | at most 1.95 | 1.9072 | V | fast | 1.718 | 1.9072 | met on the schematic |
 
 The phase-noise row is a stretch row and a Leeson estimate from `.noise`, since
-ngspice has no periodic noise analysis. The last five rows are the project's
-own: settling of fine bit 7, the divider's ratio, the divider at rest with no
-tank swing at every corner and over mismatch, and the voltage on an off bank
-unit's plates.
+ngspice has no periodic noise analysis. The last seven rows are the project's
+own: settling of fine bit 7, the divider's ratio at 2.4 and 2.9 GHz, the
+divider at rest with no tank swing at every corner and over mismatch, and the
+settled stress on an off bank unit's plates and an on switch. The worst band
+top, 2.486 GHz at slow, is 0.25 % above its row.
 
 The routed logic holds 1,501 cells and 442 taps, 13,400 um2 of cells on a
 34,358 um2 die, read from the stock flow's reports in the CI run of 7077bfe.
@@ -91,46 +92,48 @@ with both clocks always running, so it is not a measured workload.
 
 The drawn fine bank is signed off on its own by `signoff run
 signoff/fine_bank.toml` (DRC in the kit's KLayout deck and Magic's rules, LVS,
-and each of the 255 fine steps on the extracted array at every corner). In the
-same run it passed (`SIGNOFF PASS`), with an area of 55,233 um2
-(`fine_bank.area_um2`, 180.5 x 306.0 um). Its planted layout fault was caught.
+each of the 255 fine steps and the array's loss at the all-zero code and
+1.98 GHz, on its extraction with wire resistance at every corner). In the
+same CI run it passed (`SIGNOFF PASS`), with steps of 20.8 to 39.0 kHz, a loss
+of 22.5 to 48.2 uS against 60 and an area of 59,719 um2
+(`fine_bank.area_um2`, 195.0 x 306.25 um). Its planted layout fault was caught.
 
 ![Drawn fine bank](doc/fine_bank_layout.png)
 
 ### CI time
 
-The run on cf5414e took 56 minutes of wall time on 8 cores (15:51 to 16:47 by
-its log's time stamps), against the 30 minutes aimed at. The spec check took
-2,661 s and the faults 671 s, most of it the model bench of the fault
-lsb_switch_on_outp at every corner. The run on 52906cb, with the same circuits
-and benches, took about 71 minutes. The reason for the difference was not
-looked into.
-The CPU time of each bench below is taken from the time stamps of the files in
-each run's folder in `build/signoff/dco/spec`, one thread a run.
+The run on 1dff25a took 99 minutes (01:24:40 to 03:03:17 by the clock) of wall time on 8 cores, against the 30
+minutes aimed at and the 45 planned. The spec check of dco.toml took 4,605 s
+and its faults 1,266 s, most of it the model bench of the fault
+lsb_switch_on_outp at every corner. The two configurations run side by side,
+and the fine bank's own configuration took about 25 minutes beside it. The CPU
+time of each bench below is taken from the time stamps of the files in each
+run's folder in `build/signoff/dco/spec`, one thread a run, with the cores
+shared by as many as 16 runs at first.
 
 | Bench | Runs | CPU minutes | Longest run (minutes) | First run started (minutes in) |
 |---|---|---|---|---|
-| counter | 4 | 54.3 | 16.4 | 14 |
-| startup | 4 | 49.2 | 12.8 | 11 |
-| fine (4 corners and 30 samples) | 34 | 46.2 | 2.0 | 1 |
-| band | 4 | 42.0 | 11.2 | 0 |
-| model | 4 | 25.7 | 7.1 | 23 |
-| sequence | 1 | 21.2 | 21.2 | 23 |
-| settle | 4 | 12.9 | 3.3 | 29 |
-| gm (30 samples at slow) | 30 | 8.1 | 0.3 | 12 |
-| divider (4 corners, 60 samples and 4 at rest) | 68 | 7.9 | 0.2 | 30 |
-| flow | 1 | 5.1 | 5.1 | 26 |
-| tuning, loop, logic | 9 | 2.6 | 0.7 | 0 |
-| Total | 163 | 275.2 | | |
+| counter | 4 | 153.2 | 45.7 | 0 |
+| startup | 4 | 149.3 | 40.3 | 0 |
+| band | 4 | 69.9 | 18.4 | 42 |
+| sequence | 1 | 60.7 | 60.7 | 0 |
+| model | 4 | 48.8 | 12.6 | 46 |
+| fine | 34 | 40.2 | 1.3 | 59 |
+| settle | 4 | 30.1 | 7.6 | 67 |
+| gm | 30 | 19.8 | 0.8 | 35 |
+| divider | 72 | 14.2 | 0.3 | 68 |
+| flow | 1 | 9.0 | 9.0 | 67 |
+| plates | 4 | 7.4 | 1.9 | 74 |
+| tuning | 4 | 3.4 | 1.6 | 43 |
+| logic | 1 | 0.2 | 0.2 | 67 |
+| loop | 4 | 0.0 | 0.0 | 35 |
+| Total | 171 | 606.0 | | |
 
-The faults added 21.9 CPU-minutes, so the run holds about 297 CPU-minutes,
-and 8 cores cannot finish it in under 37 minutes even if no core ever waits.
-signoff submits its runs in the order of the specification rows, and the
-locked rows of the whole-circuit benches come after those of the block
-benches, so the sequence starts 23 minutes in. The extracted fine bank makes
-each transient of the whole tank 2 to 3.5 times slower than on the schematic,
-even with KLU. The fine bank's own configuration took about 3 minutes beside
-it.
+On this machine a whole-circuit transient runs about 1.6 times slower than on
+the one of the earlier CI run of cf5414e (297 CPU-minutes in 56 minutes), so
+the whole-circuit benches take most of the time. The counter and sequence
+decks were shortened to 385 and 725 ns (from 450 and 800 ns), which the
+larger tail current and the new rail nodes more than took back.
 
 ## Getting started
 
@@ -145,7 +148,7 @@ On a fresh machine these two commands do all the set-up:
 
 | Command | What it does |
 |---|---|
-| `make run` | Installs the Python packages, netlists the schematics, builds the logic, draws the fine bank, and runs the whole circuit with its logic through one estimation at typical, printing the step estimate and the flags in words (about 35 minutes on one core) |
+| `make run` | Installs the Python packages, netlists the schematics, builds the logic, draws the fine bank, runs the whole circuit with its logic through one estimation at typical and the tank model beside it, and prints the flags, the fine step that the transistors show and the model's step estimate at 2^15 REF cycles, each named by its source (35 to 60 minutes on two cores) |
 | `make test` | Installs the Python packages, builds everything, and runs the tests (`python3 -m pytest -q tests`) |
 
 `make signoff` runs every check of `signoff/dco.toml` and
