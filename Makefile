@@ -61,7 +61,7 @@ run: deps all
 	@echo "Running one estimation sequence (MASK_CYCLES = 4, FINE_IN = 128) on the whole circuit at typical:"
 	@echo "transistors with the extracted fine array, the logic in Icarus through d_cosim."
 	@echo "The tank model's estimate at 2^15 REF cycles runs beside it on a second core, its log in build/run_model.log."
-	@echo "This takes 35 to 60 minutes, the fine array's extraction included, and prints nothing until its figures."
+	@echo "This takes 15 to 30 minutes, the fine array's extraction included, and prints nothing until its figures."
 	@mkdir -p build
 	signoff sim -j 1 signoff/dco.toml model --corner tt > build/run_model.log 2>&1 & model=$$!; \
 	signoff sim -j 1 signoff/dco.toml sequence --corner tt; sequence=$$?; \

@@ -6,7 +6,13 @@ Counter reading over one 100 ns mask
 .save v(vdd) v(outp) v(outn) v(div16) v(mask_a) i(vdd)
 .save v(count0_a) v(count1_a) v(count2_a) v(count3_a) v(count4_a) v(count5_a) v(count6_a) v(count7_a) v(count8_a) v(count9_a) v(count10_a) v(count11_a) v(count12_a) v(count13_a) v(count14_a) v(count15_a) v(count16_a)
 .control
-tran 10p 385n 0 10p
+* XSPICE lowers trtol from 7 to 1 for the whole circuit when A devices are
+* present; xtrtol keeps ngspice's default of 7, which halves the timepoints.
+* Steps of up to 20 ps make the simulated tank run about 0.6 % slow at 2.3 GHz
+* (trapezoidal frequency warping); every count is judged against the tank
+* frequency measured in this same run, so no row depends on it.
+set xtrtol=7
+tran 10p 385n 0 20p
 
 * supply power with FINE held at 255
 meas tran supply_current avg i(vdd) from=180n to=380n

@@ -7,7 +7,14 @@ Estimation sequence over two 100 ns masks
 .save v(count0_a) v(count1_a) v(count2_a) v(count3_a) v(count4_a) v(count5_a) v(count6_a) v(count7_a) v(count8_a) v(count9_a) v(count10_a) v(count11_a) v(count12_a) v(count13_a) v(count14_a) v(count15_a) v(count16_a)
 .save v(delta0_a) v(delta1_a) v(delta2_a) v(delta3_a) v(delta4_a) v(delta5_a) v(delta6_a) v(delta7_a) v(delta8_a) v(delta9_a) v(delta10_a) v(delta11_a) v(delta12_a) v(delta13_a) v(delta14_a) v(delta15_a) v(delta16_a) v(delta17_a)
 .control
-tran 10p 725n 0 10p
+* XSPICE lowers trtol from 7 to 1 for the whole circuit when A devices are
+* present; xtrtol keeps ngspice's default of 7, which halves the timepoints.
+* Steps of up to 20 ps make the simulated tank run about 0.6 % slow at 2.3 GHz
+* (trapezoidal frequency warping). Every count is judged against the tank
+* frequency measured in this same run; the fine range, a difference of two
+* frequencies, reads about 2 % low, against limits of 2.55 to 15.3 MHz.
+set xtrtol=7
+tran 10p 725n 0 20p
 
 * waveforms for the counts, the fine range and the flags
 let tank = v(outp) - v(outn)

@@ -14,8 +14,12 @@ cpa_n outn 0 30f
 xload div16 0 0 vdd vdd load sky130_fd_sc_hd__buf_1
 
 * noise test input and the seeded noise that stands in for it
+* Gaussian samples every 50 ps, linearly joined: each sample is a breakpoint
+* that restarts the integration, so 10 ps samples made the transient four
+* times slower. The joined samples' spectrum falls as sinc^4(f*50p), 0.4 dB at
+* 2.4 GHz, which the sizing below corrects at the tank's resonance.
 itest 0 outp dc 0 ac 1
-vunit unit 0 dc 0 trrandom(2 10p 0 1 0)
+vunit unit 0 dc 0 trrandom(2 50p 0 1 0)
 gnoise outn outp unit 0 0
 
 * Leakage alone sets the divider's dynamic nodes at DC, so Newton fails on the
@@ -48,17 +52,22 @@ while index < length(output_noise)
   end
   let index = index + 1
 end
-* single-ended input, so the differential current is half; 10 ps samples of white noise
-let sigma = input_density/2/sqrt(2*10p)
-print input_density sigma
+* single-ended input, so the differential current is half; 50 ps samples of
+* white noise, raised by the interpolation's loss at the resonance
+let shape = pi*f_peak*50p
+let sinc = sin(shape)/shape
+let sigma = input_density/2/sqrt(2*50p)/(sinc*sinc)
+print input_density sinc sigma
 alter gnoise gain = $&sigma
 
 * Switch to KLU for the transient only, because it breaks .noise. The noise
 * source's gain is altered in place, since a reset would drop the option.
 option klu
 
+* Steps of up to 20 ps make the simulated tank run about 0.6 % slow (trapezoidal
+* frequency warping); DIV16 is judged against the tank frequency of this run.
 save v(outp) v(outn) v(div16)
-tran 10p 150n 0 10p
+tran 10p 150n 0 20p
 let tank = v(outp) - v(outn)
 let div16 = v(div16)
 set wr_singlescale

@@ -387,7 +387,8 @@ Simulation cost
    A transient of the whole circuit costs about 20 ms of CPU a time point, most
    of it in the 510 fine-bank transistors. KLU gave no gain, because device
    evaluation, not the matrix, takes the time. Frequency transients use steps
-   of at most 5 ps and the counting benches 10 ps.
+   of at most 5 ps, and the counting and start-up benches 20 ps (see "Time
+   points spent on breakpoints and a lowered trtol").
 
 Stale unit cell in a rebuild
    A second run of the layout script in the same folder wrote an empty GDS
@@ -598,6 +599,49 @@ CI wall time
       clone of 1dff25a then took 99 minutes on this slower machine, with the
       larger tail and the wire loads' rail nodes in the whole-circuit decks:
       606 CPU-minutes of benches, the counter 153 and the start-up 149.
+   5. Two causes of needless time points were found in the decks themselves
+      (see "Time points spent on breakpoints and a lowered trtol" below). The
+      start-up deck's seeded noise now takes a sample every 50 ps, not every
+      10 ps, and the start-up, counter and sequence decks take steps of up to
+      20 ps, with ngspice's default truncation tolerance kept in the two decks
+      that hold the logic. ``signoff sim signoff/dco.toml BENCH --corner tt``
+      on a machine running at most three such runs took 278 s for the start-up
+      bench (66.3 ns to 80 %, against 66.29 ns in the CI run of 1dff25a) and
+      413 s for the counter bench (count error 0, 4.3186 mW against 4.32)
+      and 653 s for the sequence bench (counts 14 and 14 as the model gives,
+      GAIN_LOCK set, fine range 5.956 MHz against 6.05), extraction included
+      each time.
+
+Time points spent on breakpoints and a lowered trtol
+   Cuts of 40 ns of the start-up deck at tt, run by plain ngspice with
+   signoff's start-up lines, took 17,860 time points and 151 s with the seeded
+   noise sampled every 10 ps, 6,469 points and 59 s with a sample every 50 ps,
+   4,071 points and 41 s with 50 ps samples and steps of up to 20 ps, and
+   4,014 points and 38 s with no noise at all. Each noise sample is a
+   breakpoint, after which ngspice restarts the integration with a short first
+   step. Linearly joined samples every 50 ps have a spectrum that falls as
+   sinc^4(f x 50 ps), 0.4 dB at 2.4 GHz, and the bench divides the noise
+   amplitude by sinc^2 at the tank's resonance, so the noise density at the
+   tank is the one that ``.noise`` gives, as before. The tank stayed at the
+   noise level, 0.2 to 0.6 mV, over the first 30 ns after EN with 10 and 50 ps
+   samples alike.
+
+   ngspice lowers the truncation tolerance trtol from 7 to 1 for the whole
+   circuit when XSPICE devices are present ("Reducing trtol to 1 for xspice 'A'
+   devices"), and the control variable ``xtrtol`` keeps 7. Cuts of 30 ns of the
+   counter deck at tt took 3,491 time points and 63 s with steps of up to 10
+   ps and trtol 1, 3,059 points and 49 s with trtol 7, 1,565 points and 37 s
+   with steps of up to 20 ps and trtol 7, and 1,283 points and 34 s with up to
+   30 ps. The tank frequency over 10 to 30 ns read 2.2915 GHz at 5 ps, 2.2890
+   at 10 ps, 2.2776 at 20 ps and 2.2633 at 30 ps: the trapezoidal rule runs
+   an oscillator slow by about (2 pi f h)^2/12, 0.6 % at 20 ps. The counter and
+   sequence rows judge each count against the tank frequency measured in the
+   same run, and the start-up rows judge DIV16 against it, so 20 ps steps
+   serve them; the fine range of the sequence, a difference of two
+   frequencies, reads about 2 % low, against limits of 2.55 to 15.3 MHz. The
+   band, model and other frequency benches keep steps of at most 5 ps,
+   because band_high and model_agreement have margins of 0.25 % and about
+   0.1 %.
 
 Whole-circuit decks shortened
    The counter deck ran 450 ns for a 100 ns mask. Most of the time before the

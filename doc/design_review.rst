@@ -127,7 +127,7 @@ Changes to the architecture
    * - A3
      - A whole-tank transient costs about 8 ms a point for the bank alone, seven times the plan's figure
      - medium
-     - Steps of 5 and 10 ps, measured CPU times recorded
+     - Steps of at most 5 ps for frequencies and 20 ps for counts and start-up, 50 ps noise samples, trtol kept at 7 beside the logic; measured CPU times recorded
      - Wall time and bench CPU times in the README
    * - A4
      - START held through reset starts an estimation
