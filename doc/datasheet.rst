@@ -46,7 +46,7 @@ The figures in this section come from the CI run of commit cf5414e, before
 the tail was raised to 182 fingers and the wire loads were given Magic's
 resistance and capacitance, so the frequencies at a given code now lie about 4
 to 6 % lower. The electrical characteristics and the plots below come from the
-later CI run of commit 1dff25a. Steps and settling are on transistors
+later CI run of commit 5e71ccb. Steps and settling are on transistors
 with the fine bank extracted, and the step estimate is the model's.
 
 Start-up
@@ -154,7 +154,7 @@ it, and RST_N returns FINE to FINE_IN.
 Electrical characteristics
 --------------------------
 
-The table below comes from spec/values.csv of the CI run of commit 1dff25a on a
+The table below comes from spec/values.csv of the CI run of commit 5e71ccb on a
 clean clone, at the corners tt (tt, 1.8 V, 27 C), slow (ss, 1.7 V, 85 C,
 resistors and capacitors high), cold (ss, 1.7 V, -10 C, resistors and
 capacitors high) and fast (ff, 1.9 V, -10 C, resistors and capacitors low).
@@ -176,10 +176,10 @@ each corner (``spec/model/CORNER/command.log``).
 Corner  MSB, LSB     Frequency  True step  DELTA_N  Estimated   Error   Noise   Q      Swing  At 1 MHz
                      (GHz)      (kHz)               step (kHz)  (%)     factor         (V)    (dBc/Hz)
 ======  ===========  =========  =========  =======  ==========  ======  ======  =====  =====  ==========
-tt      9, 19        2.4399     28.34      369      28.26       -0.29   8.23    9.08   1.13   -119.6
-slow    13, 8        2.4395     37.44      487      37.30       -0.36   7.43    9.08   1.14   -119.4
-cold    11, 27       2.4397     37.48      488      37.38       -0.28   7.82    9.10   1.18   -120.8
-fast    5, 29        2.4400     20.96      275      21.06       +0.48   9.29    9.11   1.11   -119.6
+tt      13, 0        2.4404     28.99      377      28.88       -0.39   8.80    8.50   1.26   -120.0
+slow    14, 31       2.4408     38.15      497      38.07       -0.23   7.87    8.40   1.26   -119.7
+cold    15, 5        2.4395     37.91      496      37.99       +0.21   8.29    8.53   1.32   -121.2
+fast    9, 17        2.4397     21.53      280      21.45       -0.41   10.01   8.63   1.24   -120.0
 ======  ===========  =========  =========  =======  ==========  ======  ======  =====  =====  ==========
 
 The estimation code is the one the model bench picks with FINE = 128 inside
@@ -191,7 +191,7 @@ differential peak from the model bench's transients at that frequency.
 Typical curves
 --------------
 
-Every plot below is made by ``tools/plots.py`` from the CI run of commit 1dff25a
+Every plot below is made by ``tools/plots.py`` from the CI run of commit 5e71ccb
 (``python3 tools/plots.py build/signoff/dco --label ...``). The first gives the
 model's frequency over the coarse code at every corner, with the transistors'
 frequency at the model bench's six codes as circles. The shaded band is 2.40 to
@@ -260,7 +260,7 @@ whole-circuit benches of the dco configuration take its capacitance-only
 extraction instead, because the RC netlist makes their transients five or more
 times slower, and they hold the array's loss at its row's bound of 60 uS across
 the spines. The figures below come from ``signoff run
-signoff/fine_bank.toml`` in the CI run of commit 1dff25a, on the RC extraction
+signoff/fine_bank.toml`` in the CI run of commit 5e71ccb, on the RC extraction
 at every corner. The loss is the real part of the array's differential
 admittance at the all-zero code and 1.98 GHz, where the tank's loss is
 highest.

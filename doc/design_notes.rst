@@ -611,6 +611,16 @@ CI wall time
       and 653 s for the sequence bench (counts 14 and 14 as the model gives,
       GAIN_LOCK set, fine range 5.956 MHz against 6.05), extraction included
       each time.
+      CI on a clean clone of 5e71ccb then took 35 minutes, with 198
+      CPU-minutes of benches: the counter 37, the band 37 and the start-up 22.
+      The band bench, unchanged, took 37 CPU-minutes against 70 in the run of
+      1dff25a, so the machine and its load gave a factor of about 1.9 and the
+      decks the rest.
+
+   CI is still over the 30 minutes aimed at. The band bench (two tanks for 80
+   ns at steps of at most 5 ps) and the model bench, whose frequencies hold
+   band_high by 0.25 % and model_agreement by 0.043 of its 0.5 %, are now the
+   largest runs that the longer steps cannot serve.
 
 Time points spent on breakpoints and a lowered trtol
    Cuts of 40 ns of the start-up deck at tt, run by plain ngspice with
@@ -640,8 +650,8 @@ Time points spent on breakpoints and a lowered trtol
    serve them; the fine range of the sequence, a difference of two
    frequencies, reads about 2 % low, against limits of 2.55 to 15.3 MHz. The
    band, model and other frequency benches keep steps of at most 5 ps,
-   because band_high and model_agreement have margins of 0.25 % and about
-   0.1 %.
+   because band_high holds by 0.25 % and model_agreement by 0.043 of its
+   0.5 %.
 
 Whole-circuit decks shortened
    The counter deck ran 450 ns for a 100 ns mask. Most of the time before the

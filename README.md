@@ -28,7 +28,7 @@ without a loop.
 ## Results
 
 The table below is `spec/table.md` of a run of `.ci/run` on a clean clone of
-commit 1dff25a with an empty HOME (`signoff run signoff/dco.toml`, every
+commit 5e71ccb with an empty HOME (`signoff run signoff/dco.toml`, every
 corner: tt, slow, cold and fast), with its status words widened to say where
 the fine bank was extracted. The fine bank is drawn, and every bench that holds
 it (band, tuning, fine, settle, start-up, gm, counter, sequence and model)
@@ -47,11 +47,11 @@ spec check of dco.toml met 30 of 30 rows. Both configurations ended in `SIGNOFF 
 |---|---|---|---|---|---|---|---|
 | Both counts of the estimation sequence against the model's divided counts (transistors with d_cosim) | at most 1 | 0 |  | tt | 0 | 0 | met, fine bank extracted, rest on the schematic |
 | GAIN_LOCK at the end of the sequence, 1 when set (transistors with d_cosim) | at least 1 | 1 |  | tt | 1 | 1 | met, fine bank extracted, rest on the schematic |
-| Tank frequency during the FINE all-high mask less that during the all-low mask, 255 fine steps of 10 to 60 kHz (transistors with d_cosim) | at least 2.55, at most 15.3 | 6.0505 | MHz | tt | 6.0505 | 6.0505 | met, fine bank extracted, rest on the schematic |
+| Tank frequency during the FINE all-high mask less that during the all-low mask, 255 fine steps of 10 to 60 kHz (transistors with d_cosim) | at least 2.55, at most 15.3 | 5.9556 | MHz | tt | 5.9556 | 5.9556 | met, fine bank extracted, rest on the schematic |
 | Counter reading against the model's divided count over a 100 ns mask (transistors with d_cosim) | at most 1 | 0 |  | tt | 0 | 0 | met, fine bank extracted, rest on the schematic |
-| Supply power of the oscillating, dividing circuit (transistors) | at most 5 | 4.32 | mW | tt | 4.32 | 4.32 | met, fine bank extracted, rest on the schematic |
-| Time from EN to 80 % of the final differential amplitude, from seeded noise sized by .noise (transistors) | at most 200 | 73.36 | ns | slow | 64.307 | 73.36 | met, fine bank extracted, rest on the schematic |
-| Time from EN until DIV16 toggles at the tank frequency over 16, through the self-biased buffer (transistors) | at most 200 | 73.343 | ns | cold | 66.138 | 73.343 | met, fine bank extracted, rest on the schematic |
+| Supply power of the oscillating, dividing circuit (transistors) | at most 5 | 4.3186 | mW | tt | 4.3186 | 4.3186 | met, fine bank extracted, rest on the schematic |
+| Time from EN to 80 % of the final differential amplitude, from seeded noise sized by .noise (transistors) | at most 200 | 73.3 | ns | slow | 63.948 | 73.3 | met, fine bank extracted, rest on the schematic |
+| Time from EN until DIV16 toggles at the tank frequency over 16, through the self-biased buffer (transistors) | at most 200 | 73.695 | ns | cold | 62.407 | 73.695 | met, fine bank extracted, rest on the schematic |
 | Phase margin of the buffer's self-bias loop, broken at its feedback resistor (transistors) | at least 45 | 66.566 | deg | cold | 66.566 | 91.658 | met on the schematic |
 | Small-signal negative conductance over the tank loss, worse band end (transistors) | at least 2 | 2.1994 |  | slow sample 15 | 2.1994 | 2.4103 | met, fine bank extracted, rest on the schematic |
 | Frequency with MSB, LSB and FINE all zero (transistors, fine bank extracted) | at most 2.4 | 2.158 | GHz | fast | 1.9133 | 2.158 | met, fine bank extracted, rest on the schematic |
@@ -102,38 +102,42 @@ of 22.5 to 48.2 uS against 60 and an area of 59,719 um2
 
 ### CI time
 
-The run on 1dff25a took 99 minutes (01:24:40 to 03:03:17 by the clock) of wall time on 8 cores, against the 30
-minutes aimed at and the 45 planned. The spec check of dco.toml took 4,605 s
-and its faults 1,266 s, most of it the model bench of the fault
-lsb_switch_on_outp at every corner. The two configurations run side by side,
-and the fine bank's own configuration took about 25 minutes beside it. The CPU
-time of each bench below is taken from the time stamps of the files in each
-run's folder in `build/signoff/dco/spec`, one thread a run, with the cores
-shared by as many as 16 runs at first.
+The run on 5e71ccb took 35 minutes (04:38:35 to 05:13:56 by the clock) of wall
+time on 8 cores, against the 30 minutes aimed at and the 45 planned. The spec
+check of dco.toml took 1,519 s and its faults 578 s, most of it the model bench
+of the fault lsb_switch_on_outp at every corner. The two configurations run
+side by side, and the fine bank's own configuration took about 11 minutes
+beside it. The CPU time of each bench below is taken from the time stamps of
+the files in each run's folder in `build/signoff/dco/spec`, one thread a run,
+with the cores shared by as many as 16 runs at first.
 
 | Bench | Runs | CPU minutes | Longest run (minutes) | First run started (minutes in) |
 |---|---|---|---|---|
-| counter | 4 | 153.2 | 45.7 | 0 |
-| startup | 4 | 149.3 | 40.3 | 0 |
-| band | 4 | 69.9 | 18.4 | 42 |
-| sequence | 1 | 60.7 | 60.7 | 0 |
-| model | 4 | 48.8 | 12.6 | 46 |
-| fine | 34 | 40.2 | 1.3 | 59 |
-| settle | 4 | 30.1 | 7.6 | 67 |
-| gm | 30 | 19.8 | 0.8 | 35 |
-| divider | 72 | 14.2 | 0.3 | 68 |
-| flow | 1 | 9.0 | 9.0 | 67 |
-| plates | 4 | 7.4 | 1.9 | 74 |
-| tuning | 4 | 3.4 | 1.6 | 43 |
-| logic | 1 | 0.2 | 0.2 | 67 |
-| loop | 4 | 0.0 | 0.0 | 35 |
-| Total | 171 | 606.0 | | |
+| counter | 4 | 37.2 | 10.7 | 0 |
+| band | 4 | 36.7 | 9.7 | 10 |
+| fine | 34 | 23.3 | 0.7 | 16 |
+| startup | 4 | 21.7 | 5.9 | 0 |
+| model | 4 | 20.0 | 5.3 | 11 |
+| sequence | 1 | 14.8 | 14.8 | 0 |
+| settle | 4 | 13.3 | 3.5 | 21 |
+| gm | 30 | 11.5 | 0.5 | 6 |
+| divider | 72 | 8.8 | 0.2 | 21 |
+| flow | 1 | 4.6 | 4.6 | 21 |
+| plates | 4 | 4.5 | 1.1 | 24 |
+| tuning | 4 | 1.4 | 0.6 | 10 |
+| logic | 1 | 0.1 | 0.1 | 21 |
+| loop | 4 | 0.0 | 0.0 | 6 |
+| Total | 171 | 198.0 | | |
 
-On this machine a whole-circuit transient runs about 1.6 times slower than on
-the one of the earlier CI run of cf5414e (297 CPU-minutes in 56 minutes), so
-the whole-circuit benches take most of the time. The counter and sequence
-decks were shortened to 385 and 725 ns (from 450 and 800 ns), which the
-larger tail current and the new rail nodes more than took back.
+The earlier run on 1dff25a took 99 minutes and 606 CPU-minutes. Two changes
+to the decks cut it: the start-up deck's seeded noise takes a sample every 50
+ps instead of every 10 ps, since each sample is a breakpoint, and the
+counting and start-up decks take steps of up to 20 ps with ngspice's default
+truncation tolerance (design notes, "Time points spent on breakpoints and a
+lowered trtol"). The machine and its load count too: the band bench, which
+did not change, took 36.7 CPU-minutes against 69.9 in the run on 1dff25a, a
+factor of 1.9. The counter and sequence benches took 4.1 times less, and the
+start-up bench 6.9 times less.
 
 ## Getting started
 
