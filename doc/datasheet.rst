@@ -169,6 +169,13 @@ operating point, because ngspice has no periodic noise analysis.
 
 .. include:: characteristics.rst
 
+The start-up, counter and sequence benches take time steps of up to 20 ps, and
+the trapezoidal rule then runs the simulated tank about 0.6 % slow. Their
+counts and DIV16 are judged against the frequency of the same run, but the
+fine range inside the sequence's masks, a difference of two frequencies,
+reads about 2 % low. The band, tuning, fine and model benches keep steps of at
+most 5 ps or are small-signal runs.
+
 The model bench of the same run gives these figures at the estimation code of
 each corner (``spec/model/CORNER/command.log``).
 

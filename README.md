@@ -152,7 +152,7 @@ On a fresh machine these two commands do all the set-up:
 
 | Command | What it does |
 |---|---|
-| `make run` | Installs the Python packages, netlists the schematics, builds the logic, draws the fine bank, runs the whole circuit with its logic through one estimation at typical and the tank model beside it, and prints the flags, the fine step that the transistors show and the model's step estimate at 2^15 REF cycles, each named by its source (15 to 30 minutes on two cores; 11 minutes for the sequence run alone at typical, extraction included) |
+| `make run` | Installs the Python packages, netlists the schematics, builds the logic, draws the fine bank, runs the whole circuit with its logic through one estimation at typical and the tank model beside it, and prints the flags, the fine step that the transistors show and the model's step estimate at 2^15 REF cycles, each named by its source (15 to 30 minutes on two cores; 11 minutes for the sequence run alone at typical, extraction included). The transistor run's fine step reads about 2 % low, because its 20 ps time steps run the simulated tank slow |
 | `make test` | Installs the Python packages, builds everything, and runs the tests (`python3 -m pytest -q tests`) |
 
 `make signoff` runs every check of `signoff/dco.toml` and
