@@ -3,7 +3,8 @@
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/netlist/%.spice,$(SCHEMATICS))
-RTL := rtl/mask_gen.sv rtl/counter.sv rtl/estimator.sv rtl/dco_logic.sv
+RTL := rtl/mask_gen.sv rtl/counter.sv rtl/estimator.sv rtl/deviation.sv rtl/modulation.sv \
+       rtl/dither.sv rtl/fraction_crossing.sv rtl/dco_logic.sv
 
 .PHONY: all deps netlist cosim layout layout-picture flow run test signoff clean
 

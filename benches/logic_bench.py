@@ -13,9 +13,13 @@ SOURCES = [
     "rtl/mask_gen.sv",
     "rtl/counter.sv",
     "rtl/estimator.sv",
+    "rtl/deviation.sv",
+    "rtl/modulation.sv",
+    "rtl/dither.sv",
+    "rtl/fraction_crossing.sv",
     "rtl/dco_logic.sv",
 ]
-CASES = 29
+CASES = 52
 
 
 def run_bench(folder):
@@ -30,13 +34,18 @@ def run_bench(folder):
 def figures(output):
     # Read the summary; a missing line is a failure of the bench itself
     summary = re.search(r"^(\d+) passed, (\d+) failed$", output, re.MULTILINE)
-    unknown = re.search(r"^unknown_outputs = (\d+)$", output, re.MULTILINE)
-    if not summary or not unknown:
+    counts = {}
+    for name in ("unknown_outputs", "dither_mean_errors", "dev_code_errors"):
+        found = re.search(rf"^{name} = (\d+)$", output, re.MULTILINE)
+        if not found:
+            raise ValueError(f"the testbench printed no {name}")
+        counts[name] = int(found.group(1))
+    if not summary:
         raise ValueError("the testbench printed no summary")
     passed, failed = int(summary.group(1)), int(summary.group(2))
     if passed + failed != CASES:
         raise ValueError(f"the testbench ran {passed + failed} cases, not {CASES}")
-    return {"failures": failed, "unknown_outputs": int(unknown.group(1))}
+    return {"failures": failed, **counts}
 
 
 def main():

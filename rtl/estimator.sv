@@ -19,15 +19,20 @@ module estimator #(
     output logic [15:0] mask_length,
     output logic [7:0]  fine,
     output logic [17:0] delta_n,
+    output logic [17:0] sum,
+    output logic [15:0] delta_length,
     output logic        gain_lock,
-    output logic        est_error
+    output logic        est_error,
+    output logic        restart,
+    output logic        decided
 );
 
     localparam logic [2:0] IDLE = 3'd0;
     localparam logic [2:0] SETTLING = 3'd1;
     localparam logic [2:0] MEASURING = 3'd2;
     localparam logic [2:0] DRAINING = 3'd3;
-    localparam logic [2:0] DECIDING = 3'd4;
+    localparam logic [2:0] JUDGING = 3'd4;
+    localparam logic [2:0] DECIDING = 3'd5;
 
     localparam int TIMER_BITS = $clog2(SETTLE + 3);
     localparam logic [TIMER_BITS-1:0] SETTLE_LAST = TIMER_BITS'(SETTLE - 1);
@@ -43,6 +48,8 @@ module estimator #(
     logic start_edge;
     logic [16:0] n_max;
     logic [16:0] n_min;
+    logic [16:0] sample;
+    logic sample_overflow;
     logic max_faulty;
     logic min_faulty;
 
@@ -70,12 +77,13 @@ module estimator #(
 
     assign length_legal = mask_length != 16'd0 && mask_length <= 16'h8000;
 
-    // Judge each count as it is taken
+    // Judge each count once it is held
     // 32 N >= 95 T and 16 N <= 75 T keep N within T * [1.9, 3.0] GHz / 640 MHz in integers.
+    // The comparators read the held sample, not the count bus, so they stay still through the masks.
     assign floor_scaled = {mask_length, 6'd0} + {1'b0, mask_length, 5'd0} - {6'd0, mask_length};
     assign ceiling_scaled = {mask_length, 6'd0} + {3'd0, mask_length, 3'd0} + {5'd0, mask_length, 1'b0}
                             + {6'd0, mask_length};
-    assign count_faulty = overflow || {count, 5'd0} < floor_scaled || {1'b0, count, 4'd0} > ceiling_scaled;
+    assign count_faulty = sample_overflow || {sample, 5'd0} < floor_scaled || {1'b0, sample, 4'd0} > ceiling_scaled;
 
     // Judge the difference
     logic [17:0] difference;
@@ -97,11 +105,16 @@ module estimator #(
             mask_length <= 16'd0;
             n_max <= 17'd0;
             n_min <= 17'd0;
+            sample <= 17'd0;
+            sample_overflow <= 1'b0;
             max_faulty <= 1'b0;
             min_faulty <= 1'b0;
             delta_n <= 18'd0;
+            sum <= 18'd0;
+            delta_length <= 16'd0;
             gain_lock <= 1'b0;
             est_error <= 1'b0;
+            decided <= 1'b0;
         end else if (start_edge) begin
             mask_length <= mask_cycles;
             n_max <= 17'd0;
@@ -110,6 +123,7 @@ module estimator #(
             min_faulty <= 1'b0;
             gain_lock <= 1'b0;
             est_error <= 1'b0;
+            decided <= 1'b0;
             timer <= SETTLE_LAST;
             high_phase <= 1'b1;
             if (mask_cycles == 16'd0 || mask_cycles > 16'h8000) begin
@@ -120,6 +134,7 @@ module estimator #(
                 state <= SETTLING;
             end
         end else begin
+            decided <= 1'b0;
             case (state)
                 SETTLING: begin
                     if (timer == '0)
@@ -138,14 +153,23 @@ module estimator #(
                 DRAINING: begin
                     if (timer != '0) begin
                         timer <= timer - 1'b1;
-                    end else if (high_phase) begin
-                        n_max <= count;
+                    end else begin
+                        sample <= count;
+                        sample_overflow <= overflow;
+                        state <= JUDGING;
+                    end
+                end
+
+                // The counter clear leaves here, one REF cycle after the count was taken
+                JUDGING: begin
+                    if (high_phase) begin
+                        n_max <= sample;
                         max_faulty <= count_faulty;
                         high_phase <= 1'b0;
                         timer <= SETTLE_LAST;
                         state <= SETTLING;
                     end else begin
-                        n_min <= count;
+                        n_min <= sample;
                         min_faulty <= count_faulty;
                         forcing <= 1'b0;
                         state <= DECIDING;
@@ -154,8 +178,11 @@ module estimator #(
 
                 DECIDING: begin
                     delta_n <= difference;
+                    sum <= {1'b0, n_max} + {1'b0, n_min};
+                    delta_length <= mask_length;
                     gain_lock <= !failed;
                     est_error <= failed;
+                    decided <= 1'b1;
                     state <= IDLE;
                 end
 
@@ -165,8 +192,10 @@ module estimator #(
     end
 
     // Request the counter clear and the mask
-    assign clear = start_edge || (state == DRAINING && timer == '0 && high_phase);
+    assign clear = start_edge || (state == JUDGING && high_phase);
     assign open = state == SETTLING && timer == '0 && !start_edge;
+
+    assign restart = start_edge;
 
     // Pass FINE_IN through outside a sequence
     assign fine = forcing ? {8{high_phase}} : fine_in;
