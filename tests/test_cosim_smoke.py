@@ -1,6 +1,7 @@
 # Logic through ngspice's d_cosim bridge
 
 import os
+import re
 import subprocess
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -34,3 +35,9 @@ def test_one_estimation_through_the_bridge():
     last = rows[-1]
     assert round(last[5]) == 1 and round(last[6]) == 0
     assert round(last[7]) == 0
+
+    # DITHER carries FINE_FRAC 8 over 32 DIV16 periods, bridge edges aside
+    mean = re.search(r"^dither_mean\s*=\s*(\S+)", done.stdout, re.MULTILINE)
+    assert mean, "no dither mean measured"
+    print("DITHER mean", mean.group(1))
+    assert abs(float(mean.group(1)) - 8 / 32) < 0.01

@@ -10,21 +10,22 @@ vstart start_a 0 pwl(0 0 200n 0 200.1n 1.8 300n 1.8 300.1n 0)
 
 * Bridge to the logic
 a_in [lo lo lo lo lo lo lo lo lo lo lo lo lo hi lo lo lo lo hi hi lo hi lo hi
-+ start_a rst_n_a div16_a ref_a]
++ start_a rst_n_a div16_a ref_a hi lo hi lo lo lo]
 + [mask_cycles15 mask_cycles14 mask_cycles13 mask_cycles12 mask_cycles11
 + mask_cycles10 mask_cycles9 mask_cycles8 mask_cycles7 mask_cycles6
 + mask_cycles5 mask_cycles4 mask_cycles3 mask_cycles2 mask_cycles1
 + mask_cycles0 fine_in7 fine_in6 fine_in5 fine_in4 fine_in3 fine_in2 fine_in1
-+ fine_in0 start rst_n div16 ref] bridge_in
++ fine_in0 start rst_n div16 ref dither_en frac4 frac3 frac2 frac1 frac0] bridge_in
 .model bridge_in adc_bridge in_low=0.9 in_high=0.9 rise_delay=1p fall_delay=1p
 
-* Logic, MASK_CYCLES = 4 and FINE_IN = 0x35
+* Logic, MASK_CYCLES = 4, FINE_IN = 0x35, dithered at FINE_FRAC = 8
 a_logic [mask_cycles15 mask_cycles14 mask_cycles13 mask_cycles12
 + mask_cycles11 mask_cycles10 mask_cycles9 mask_cycles8 mask_cycles7
 + mask_cycles6 mask_cycles5 mask_cycles4 mask_cycles3 mask_cycles2
 + mask_cycles1 mask_cycles0 fine_in7 fine_in6 fine_in5 fine_in4 fine_in3
-+ fine_in2 fine_in1 fine_in0 start rst_n div16 ref]
-+ [spare cnt_mask overflow count16 count15 count14 count13 count12 count11
++ fine_in2 fine_in1 fine_in0 start rst_n div16 ref
++ dither_en frac4 frac3 frac2 frac1 frac0]
++ [dither cnt_mask overflow count16 count15 count14 count13 count12 count11
 + count10 count9 count8 count7 count6 count5 count4 count3 count2 count1
 + count0 est_error gain_lock delta17 delta16 delta15 delta14 delta13 delta12
 + delta11 delta10 delta9 delta8 delta7 delta6 delta5 delta4 delta3 delta2
@@ -32,12 +33,12 @@ a_logic [mask_cycles15 mask_cycles14 mask_cycles13 mask_cycles12
 .model logic_model d_cosim simulation="ivlng" sim_args=["build/cosim/dco_cosim.vvp"]
 
 * Bridge back for printing
-a_out [spare cnt_mask overflow count16 count15 count14 count13 count12
+a_out [dither cnt_mask overflow count16 count15 count14 count13 count12
 + count11 count10 count9 count8 count7 count6 count5 count4 count3 count2
 + count1 count0 est_error gain_lock delta17 delta16 delta15 delta14 delta13
 + delta12 delta11 delta10 delta9 delta8 delta7 delta6 delta5 delta4 delta3
 + delta2 delta1 delta0 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0]
-+ [spare_a cnt_mask_a overflow_a count16_a count15_a count14_a count13_a
++ [dither_a cnt_mask_a overflow_a count16_a count15_a count14_a count13_a
 + count12_a count11_a count10_a count9_a count8_a count7_a count6_a count5_a
 + count4_a count3_a count2_a count1_a count0_a est_error_a gain_lock_a
 + delta17_a delta16_a delta15_a delta14_a delta13_a delta12_a delta11_a
@@ -60,6 +61,10 @@ let mask_bit = v(cnt_mask_a) / 1.8
 let lock_bit = v(gain_lock_a) / 1.8
 let error_bit = v(est_error_a) / 1.8
 let overflow_bit = v(overflow_a) / 1.8
+
+* Average DITHER over 32 DIV16 periods, well after the reset's release
+let dither_bit = v(dither_a) / 1.8
+meas tran dither_mean avg dither_bit from=500n to={500n + 32/150e6}
 
 * Print one line per REF cycle, 6.25 ns before its rising edge
 linearize fine_word count_word delta_word mask_bit lock_bit error_bit overflow_bit
