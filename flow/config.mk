@@ -10,7 +10,9 @@ export PLATFORM = sky130hd
 
 export SYNTH_HDL_FRONTEND = slang
 export VERILOG_FILES = $(PROJECT_DIR)/rtl/mask_gen.sv $(PROJECT_DIR)/rtl/counter.sv \
-                       $(PROJECT_DIR)/rtl/estimator.sv $(PROJECT_DIR)/rtl/dco_logic.sv
+                       $(PROJECT_DIR)/rtl/estimator.sv $(PROJECT_DIR)/rtl/deviation.sv \
+                       $(PROJECT_DIR)/rtl/modulation.sv $(PROJECT_DIR)/rtl/dither.sv \
+                       $(PROJECT_DIR)/rtl/fraction_crossing.sv $(PROJECT_DIR)/rtl/dco_logic.sv
 export SDC_FILE = $(FLOW_DIR)/dco_logic.sdc
 
 # Leave adders to abc, because the ripple-carry map misses the DIV16 period at slow
@@ -25,6 +27,9 @@ export SLOW_LIB_FILES = $(CELL_LIB_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(CELL_LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export HOLD_SLACK_MARGIN = 0.1
 export SETUP_SLACK_MARGIN = 0.1
+
+# Reported beside them, since the slow cells are slower cold than hot at 1.60 V
+export COLD_LIB_FILES = $(CELL_LIB_DIR)/sky130_fd_sc_hd__ss_n40C_1v60.lib
 
 # Floorplan
 export CORE_UTILIZATION = 35

@@ -31,9 +31,37 @@ flow_steps() {
     flow_make drc
 }
 
+# Simulate the routed netlist and read its power with that activity
+# Flops get a 0.1 ns clock-to-output delay, so the zero-delay gates after them
+# cannot race the clock tree.
+power_steps() {
+    local results="$work/results/sky130hd/dco_logic/dco"
+    local reports="$work/reports/sky130hd/dco_logic/dco"
+    local cells="$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd"
+    local power="$work/power"
+    mkdir -p "$power"
+    echo "flow: compiling the routed netlist with the power bench"
+    iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#0.1 -o "$power/tb_logic_power.vvp" -s tb_logic_power \
+        benches/tb_logic_power.sv "$results/6_final.v" "$cells/verilog/primitives.v" "$cells/verilog/sky130_fd_sc_hd.v" \
+        > "$power/compile.log" 2>&1 || { tail -n 20 "$power/compile.log"; echo "flow: the power bench did not compile"; return 1; }
+    for scenario in estimation modulation; do
+        echo "flow: gate-level $scenario for its switching activity"
+        vvp -n "$power/tb_logic_power.vvp" +scenario=$scenario +vcd="$power/$scenario.vcd" > "$power/$scenario.log" 2>&1
+        grep -q '^power bench: recorded$' "$power/$scenario.log" \
+            || { tail -n 20 "$power/$scenario.log"; echo "flow: the $scenario run recorded nothing"; return 1; }
+        echo "flow: power of the routed logic through $scenario at typical"
+        TYPICAL_LIB_FILES="$cells/lib/sky130_fd_sc_hd__tt_025C_1v80.lib" POWER_DB="$results/6_final.odb" \
+            POWER_SDC="$results/6_final.sdc" POWER_SPEF="$results/6_final.spef" POWER_SCOPE=tb_logic_power/dut \
+            POWER_VCD="$power/$scenario.vcd" POWER_REPORT="$reports/6_power_$scenario.rpt" \
+            openroad -no_init -threads 1 -exit flow/logic_power.tcl > "$power/${scenario}_sta.log" 2>&1 \
+            || { tail -n 20 "$power/${scenario}_sta.log"; echo "flow: OpenSTA's power run failed"; return 1; }
+    done
+}
+
 # Run the flow and report its time
 TIMEFORMAT='flow: %R s wall, %U s user and %S s system CPU'
 { time flow_steps; } 2>&1
+power_steps
 
 # Read the figures from the flow's reports
 python3 -m measure.flow "$work"

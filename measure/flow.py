@@ -11,8 +11,10 @@ from measure import tables
 PLATFORM = "sky130hd"
 DESIGN = "dco_logic"
 VARIANT = "dco"
-CORNERS = ("slow", "fast")
+CORNERS = ("slow", "fast", "cold")
+POWER_CORNERS = ("slow", "fast")
 CHECKS = {"max": "setup_slack_ns", "min": "hold_slack_ns"}
+SCENARIOS = ("estimation", "modulation")
 
 
 def flow_paths(work):
@@ -24,6 +26,7 @@ def flow_paths(work):
         "drc": os.path.join(reports, "6_drc.lyrdb"),
         "slack": os.path.join(reports, "6_corner_slack.rpt"),
         "power": os.path.join(reports, "6_finish.rpt"),
+        **{f"power_{scenario}": os.path.join(reports, f"6_power_{scenario}.rpt") for scenario in SCENARIOS},
     }
 
 
@@ -84,16 +87,18 @@ def corner_slacks(path):
                     raise ValueError(f"{path}: unread line '{text}'")
                 slacks[block].append(float(row.group(2)))
 
-    # Take the worst group of each check over both corners
-    figures = {}
-    for check, name in CHECKS.items():
-        worst = []
+    # Take the worst group of each check at each corner
+    worst = {}
+    for check in CHECKS:
         for corner in CORNERS:
             if not slacks.get((corner, check)):
                 raise ValueError(f"{path}: no {check} slack at the {corner} corner")
-            worst.append(min(slacks[(corner, check)]))
-        figures[name] = min(worst)
-    return figures
+            worst[(corner, check)] = min(slacks[(corner, check)])
+    return worst
+
+
+def worst_slacks(worst):
+    return {name: min(worst[(corner, check)] for corner in CORNERS) for check, name in CHECKS.items()}
 
 
 def corner_power(path):
@@ -110,10 +115,33 @@ def corner_power(path):
             if total and corner:
                 power[corner] = float(total.group(1))
                 corner = None
-    missing = [corner for corner in CORNERS if corner not in power]
+    missing = [corner for corner in POWER_CORNERS if corner not in power]
     if missing:
         raise ValueError(f"{path}: no power at {', '.join(missing)}")
     return power
+
+
+def activity_power(path):
+    # Read the annotation counts and the Total row of one report_power run
+    # Nearly every pin must carry simulated activity, or the figure would be vectorless.
+    with open(path) as stream:
+        text = stream.read()
+    annotated = re.search(r"^vcd\s+(\d+)$", text, re.MULTILINE)
+    unannotated = re.search(r"^unannotated\s+(\d+)$", text, re.MULTILINE)
+    if not annotated or not unannotated:
+        raise ValueError(f"{path}: no activity annotation counts")
+    if int(annotated.group(1)) == 0 or int(unannotated.group(1)) * 100 > int(annotated.group(1)):
+        raise ValueError(f"{path}: {annotated.group(1)} pins annotated and {unannotated.group(1)} not")
+    totals = re.findall(r"^Total\s+\S+\s+\S+\s+\S+\s+(\S+)", text, re.MULTILINE)
+    if len(totals) != 1:
+        raise ValueError(f"{path}: {len(totals)} Total rows, not one")
+    try:
+        watts = float(totals[0])
+    except ValueError:
+        raise ValueError(f"{path}: unread total '{totals[0]}'") from None
+    if not watts > 0:
+        raise ValueError(f"{path}: total power {totals[0]} is not positive")
+    return watts
 
 
 def summary(paths):
@@ -129,7 +157,8 @@ def summary(paths):
     return [
         f"{cells - taps} cells and {taps} tap cells, {metrics['finish__design__instance__area__stdcell']:.0f} um2"
         f" of cells on a die of {metrics['finish__design__die__area']:.0f} um2",
-        "power estimate " + ", ".join(f"{power[corner] * 1e3:.2f} mW at {corner}" for corner in CORNERS),
+        "vectorless power estimate " + ", ".join(f"{power[corner] * 1e3:.2f} mW at {corner}"
+                                                 for corner in POWER_CORNERS),
     ]
 
 
@@ -140,7 +169,13 @@ def measure(work):
     print(f"flow: {routing} routing, {drc} DRC and {antenna} antenna violations")
     for line in summary(paths):
         print(f"flow: {line}")
-    return {"violations": routing + drc + antenna, **corner_slacks(paths["slack"])}
+    worst = corner_slacks(paths["slack"])
+    for check, name in CHECKS.items():
+        print(f"flow: {name.split('_')[0]} slack " + ", ".join(f"{worst[(corner, check)]:.4f} ns at {corner}"
+                                                          for corner in CORNERS))
+    power = {f"logic_power_{scenario}_mw": round(activity_power(paths[f"power_{scenario}"]) * 1e3, 4)
+             for scenario in SCENARIOS}
+    return {"violations": routing + drc + antenna, **worst_slacks(worst), **power}
 
 
 def main(argv=None):

@@ -34,7 +34,8 @@ def run_cli(work):
 
 def test_known_case():
     figures = flow.measure(CASE)
-    assert figures == {"violations": 7, "setup_slack_ns": -0.2473, "hold_slack_ns": 0.0412}
+    assert figures == {"violations": 7, "setup_slack_ns": -0.2473, "hold_slack_ns": 0.0301,
+                       "logic_power_estimation_mw": 1.222, "logic_power_modulation_mw": 1.8915}
 
 
 def test_counts_each_source():
@@ -42,20 +43,25 @@ def test_counts_each_source():
     assert flow.route_violations(paths["route"]) == (3, 2)
     assert flow.drc_violations(paths["drc"]) == 2
     assert flow.corner_power(paths["power"]) == {"slow": pytest.approx(2.29e-3), "fast": pytest.approx(3.29e-3)}
+    assert flow.activity_power(paths["power_modulation"]) == pytest.approx(1.891518e-3)
 
 
-@pytest.mark.parametrize("slow_first", [True, False])
-def test_worst_corner_in_both_orders(tmp_path, slow_first):
-    worse, better = ("slow", "fast") if slow_first else ("fast", "slow")
+@pytest.mark.parametrize("order", [("slow", "fast", "cold"), ("fast", "cold", "slow"), ("cold", "slow", "fast")])
+def test_worst_corner_in_every_order(tmp_path, order):
+    worse, better, best = order
     values = {
         (worse, "max"): {"DIV16": -0.35, "REF": 12.0},
         (worse, "min"): {"DIV16": 0.52, "REF": 0.40},
         (better, "max"): {"DIV16": 0.81, "REF": 14.0},
         (better, "min"): {"DIV16": 0.09, "REF": 0.30},
+        (best, "max"): {"DIV16": 0.95, "REF": 15.0},
+        (best, "min"): {"DIV16": 0.21, "REF": 0.33},
     }
     path = tmp_path / "slack.rpt"
     path.write_text(slack_report(values))
-    assert flow.corner_slacks(str(path)) == {"setup_slack_ns": -0.35, "hold_slack_ns": 0.09}
+    worst = flow.corner_slacks(str(path))
+    assert worst[(best, "max")] == 0.95
+    assert flow.worst_slacks(worst) == {"setup_slack_ns": -0.35, "hold_slack_ns": 0.09}
 
 
 def test_cli_prints_figures():
@@ -63,10 +69,13 @@ def test_cli_prints_figures():
     assert result.returncode == 0, result.stderr
     assert "violations = 7\n" in result.stdout
     assert "setup_slack_ns = -0.2473\n" in result.stdout
-    assert "hold_slack_ns = 0.0412\n" in result.stdout
+    assert "hold_slack_ns = 0.0301\n" in result.stdout
+    assert "logic_power_modulation_mw = 1.8915\n" in result.stdout
+    assert "0.0301 ns at cold" in result.stdout
 
 
-@pytest.mark.parametrize("report", ["route", "drc", "slack", "finish", "power"])
+@pytest.mark.parametrize("report", ["route", "drc", "slack", "finish", "power", "power_estimation",
+                                    "power_modulation"])
 def test_missing_report_fails(tmp_path, report):
     work, paths = copy_case(tmp_path)
     os.remove(paths[report])
@@ -83,6 +92,12 @@ def test_missing_report_fails(tmp_path, report):
     ("drc", "<report-database>\n <categories/>\n</report-database>\n"),
     ("slack", "corner slow max\nGroup Slack\nDIV16 0.5\ncorner slow min\nDIV16 0.1\n"),
     ("slack", "corner slow max\nDIV16 0.5\ncorner slow min\nDIV16 0.1\ncorner fast max\nDIV16 nan\ncorner fast min\nDIV16 0.1\n"),
+    ("slack", "corner slow max\nDIV16 0.5\ncorner slow min\nDIV16 0.1\ncorner fast max\nDIV16 0.5\ncorner fast min\nDIV16 0.1\n"),
+    ("power_estimation", "Total 1.1e-03 1.1e-03 7.3e-06 2.29e-03 100.0%\n"),
+    ("power_estimation", "vcd 0\nunannotated 5\nTotal 1.1e-03 1.1e-03 7.3e-06 2.29e-03 100.0%\n"),
+    ("power_estimation", "vcd 300\nunannotated 4\nTotal 1.1e-03 1.1e-03 7.3e-06 2.29e-03 100.0%\n"),
+    ("power_modulation", "vcd 39519\nunannotated 6\nTotal 1.1e-03 1.1e-03 7.3e-06 -nan 100.0%\n"),
+    ("power_modulation", "vcd 39519\nunannotated 6\n"),
     ("slack", "DIV16 0.5\n"),
     ("slack", ""),
     ("power", "Corner: slow\nTotal 1.1e-03 1.1e-03 7.3e-06 2.29e-03 100.0%\n"),
