@@ -112,6 +112,8 @@ module tb_dco_logic;
     int mask_lengths[$];
     int samples[$];
     bit overflow_samples[$];
+    longint sample_cycles[$];
+    longint clear_cycles[$];
     logic [7:0] fine_trace[$];
     int clear_pulses = 0;
     bit clear_was_high = 0;
@@ -158,6 +160,7 @@ module tb_dco_logic;
                 if (since_close == 3) begin
                     samples.push_back(count);
                     overflow_samples.push_back(overflow);
+                    sample_cycles.push_back(ref_cycles);
                     since_close = -1;
                 end
             end
@@ -165,8 +168,10 @@ module tb_dco_logic;
             if (fine_trace.size() == 0 || fine_trace[$] !== fine)
                 fine_trace.push_back(fine);
 
-            if (dut.rst_cnt && !clear_was_high)
+            if (dut.rst_cnt && !clear_was_high) begin
                 clear_pulses++;
+                clear_cycles.push_back(ref_cycles);
+            end
             clear_was_high = dut.rst_cnt;
 
             if (gain_lock === 1'b0 && est_error === 1'b0)
@@ -203,6 +208,8 @@ module tb_dco_logic;
         mask_lengths.delete();
         samples.delete();
         overflow_samples.delete();
+        sample_cycles.delete();
+        clear_cycles.delete();
         fine_trace.delete();
         clear_pulses = 0;
         clear_was_high = dut.rst_cnt;
@@ -281,6 +288,8 @@ module tb_dco_logic;
             $display("  T %0d: N_max %0d, N_min %0d, DELTA_N %0d, GAIN_LOCK %b, EST_ERROR %b",
                      length, n_max, n_min, $signed(delta_n), gain_lock, est_error);
             check($signed(delta_n) == n_max - n_min, "DELTA_N is not N_max - N_min");
+            check(clear_cycles.size() == 2 && clear_cycles[1] - sample_cycles[0] == 2,
+                  "the counter clear between the masks did not follow N_max by one REF cycle");
             check(est_error == judged_error, "EST_ERROR disagrees with the rules");
         end
         check(gain_lock == want_lock, want_lock ? "expected GAIN_LOCK" : "expected EST_ERROR");

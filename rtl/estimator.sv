@@ -3,7 +3,8 @@
 `timescale 1ns / 1ps
 
 module estimator #(
-    // At least 2, so that the counter leaves its clear before the mask opens
+    // At least 3, so that the counter leaves its clear, which follows the first
+    // count by one cycle, before the second mask opens
     parameter int SETTLE = 8
 ) (
     input  logic        ref_clock,
@@ -31,8 +32,7 @@ module estimator #(
     localparam logic [2:0] SETTLING = 3'd1;
     localparam logic [2:0] MEASURING = 3'd2;
     localparam logic [2:0] DRAINING = 3'd3;
-    localparam logic [2:0] JUDGING = 3'd4;
-    localparam logic [2:0] DECIDING = 3'd5;
+    localparam logic [2:0] DECIDING = 3'd4;
 
     localparam int TIMER_BITS = $clog2(SETTLE + 3);
     localparam logic [TIMER_BITS-1:0] SETTLE_LAST = TIMER_BITS'(SETTLE - 1);
@@ -48,10 +48,8 @@ module estimator #(
     logic start_edge;
     logic [16:0] n_max;
     logic [16:0] n_min;
-    logic [16:0] sample;
-    logic sample_overflow;
-    logic max_faulty;
-    logic min_faulty;
+    logic max_overflow;
+    logic min_overflow;
 
     // Synchronise START and find its rising edge
     // Every stage is preset, so a START held high through reset is not an edge.
@@ -73,17 +71,19 @@ module estimator #(
     logic length_legal;
     logic [21:0] floor_scaled;
     logic [21:0] ceiling_scaled;
-    logic count_faulty;
+    logic max_faulty;
+    logic min_faulty;
 
     assign length_legal = mask_length != 16'd0 && mask_length <= 16'h8000;
 
-    // Judge each count once it is held
+    // Judge each held count
     // 32 N >= 95 T and 16 N <= 75 T keep N within T * [1.9, 3.0] GHz / 640 MHz in integers.
-    // The comparators read the held sample, not the count bus, so they stay still through the masks.
+    // The comparators read the held counts, not the count bus, so they stay still through the masks.
     assign floor_scaled = {mask_length, 6'd0} + {1'b0, mask_length, 5'd0} - {6'd0, mask_length};
     assign ceiling_scaled = {mask_length, 6'd0} + {3'd0, mask_length, 3'd0} + {5'd0, mask_length, 1'b0}
                             + {6'd0, mask_length};
-    assign count_faulty = sample_overflow || {sample, 5'd0} < floor_scaled || {1'b0, sample, 4'd0} > ceiling_scaled;
+    assign max_faulty = max_overflow || {n_max, 5'd0} < floor_scaled || {1'b0, n_max, 4'd0} > ceiling_scaled;
+    assign min_faulty = min_overflow || {n_min, 5'd0} < floor_scaled || {1'b0, n_min, 4'd0} > ceiling_scaled;
 
     // Judge the difference
     logic [17:0] difference;
@@ -105,10 +105,8 @@ module estimator #(
             mask_length <= 16'd0;
             n_max <= 17'd0;
             n_min <= 17'd0;
-            sample <= 17'd0;
-            sample_overflow <= 1'b0;
-            max_faulty <= 1'b0;
-            min_faulty <= 1'b0;
+            max_overflow <= 1'b0;
+            min_overflow <= 1'b0;
             delta_n <= 18'd0;
             sum <= 18'd0;
             delta_length <= 16'd0;
@@ -119,8 +117,8 @@ module estimator #(
             mask_length <= mask_cycles;
             n_max <= 17'd0;
             n_min <= 17'd0;
-            max_faulty <= 1'b0;
-            min_faulty <= 1'b0;
+            max_overflow <= 1'b0;
+            min_overflow <= 1'b0;
             gain_lock <= 1'b0;
             est_error <= 1'b0;
             decided <= 1'b0;
@@ -153,24 +151,15 @@ module estimator #(
                 DRAINING: begin
                     if (timer != '0) begin
                         timer <= timer - 1'b1;
-                    end else begin
-                        sample <= count;
-                        sample_overflow <= overflow;
-                        state <= JUDGING;
-                    end
-                end
-
-                // The counter clear leaves here, one REF cycle after the count was taken
-                JUDGING: begin
-                    if (high_phase) begin
-                        n_max <= sample;
-                        max_faulty <= count_faulty;
+                    end else if (high_phase) begin
+                        n_max <= count;
+                        max_overflow <= overflow;
                         high_phase <= 1'b0;
                         timer <= SETTLE_LAST;
                         state <= SETTLING;
                     end else begin
-                        n_min <= sample;
-                        min_faulty <= count_faulty;
+                        n_min <= count;
+                        min_overflow <= overflow;
                         forcing <= 1'b0;
                         state <= DECIDING;
                     end
@@ -192,7 +181,9 @@ module estimator #(
     end
 
     // Request the counter clear and the mask
-    assign clear = start_edge || (state == JUDGING && high_phase);
+    // The clear between the masks leaves one REF cycle after N_max was taken, so
+    // its asynchronous arc into the counter cannot race the capture.
+    assign clear = start_edge || (state == SETTLING && timer == SETTLE_LAST && !high_phase);
     assign open = state == SETTLING && timer == '0 && !start_edge;
 
     assign restart = start_edge;
