@@ -3,7 +3,8 @@
 `timescale 1ns / 1ps
 
 module estimator #(
-    // At least 2, so that the counter leaves its clear before the mask opens
+    // At least 3, so that the counter leaves its clear, which follows the first
+    // count by one cycle, before the second mask opens
     parameter int SETTLE = 8
 ) (
     input  logic        ref_clock,
@@ -19,8 +20,12 @@ module estimator #(
     output logic [15:0] mask_length,
     output logic [7:0]  fine,
     output logic [17:0] delta_n,
+    output logic [17:0] sum,
+    output logic [15:0] delta_length,
     output logic        gain_lock,
-    output logic        est_error
+    output logic        est_error,
+    output logic        restart,
+    output logic        decided
 );
 
     localparam logic [2:0] IDLE = 3'd0;
@@ -43,8 +48,8 @@ module estimator #(
     logic start_edge;
     logic [16:0] n_max;
     logic [16:0] n_min;
-    logic max_faulty;
-    logic min_faulty;
+    logic max_overflow;
+    logic min_overflow;
 
     // Synchronise START and find its rising edge
     // Every stage is preset, so a START held high through reset is not an edge.
@@ -66,16 +71,19 @@ module estimator #(
     logic length_legal;
     logic [21:0] floor_scaled;
     logic [21:0] ceiling_scaled;
-    logic count_faulty;
+    logic max_faulty;
+    logic min_faulty;
 
     assign length_legal = mask_length != 16'd0 && mask_length <= 16'h8000;
 
-    // Judge each count as it is taken
+    // Judge each held count
     // 32 N >= 95 T and 16 N <= 75 T keep N within T * [1.9, 3.0] GHz / 640 MHz in integers.
+    // The comparators read the held counts, not the count bus, so they stay still through the masks.
     assign floor_scaled = {mask_length, 6'd0} + {1'b0, mask_length, 5'd0} - {6'd0, mask_length};
     assign ceiling_scaled = {mask_length, 6'd0} + {3'd0, mask_length, 3'd0} + {5'd0, mask_length, 1'b0}
                             + {6'd0, mask_length};
-    assign count_faulty = overflow || {count, 5'd0} < floor_scaled || {1'b0, count, 4'd0} > ceiling_scaled;
+    assign max_faulty = max_overflow || {n_max, 5'd0} < floor_scaled || {1'b0, n_max, 4'd0} > ceiling_scaled;
+    assign min_faulty = min_overflow || {n_min, 5'd0} < floor_scaled || {1'b0, n_min, 4'd0} > ceiling_scaled;
 
     // Judge the difference
     logic [17:0] difference;
@@ -97,19 +105,23 @@ module estimator #(
             mask_length <= 16'd0;
             n_max <= 17'd0;
             n_min <= 17'd0;
-            max_faulty <= 1'b0;
-            min_faulty <= 1'b0;
+            max_overflow <= 1'b0;
+            min_overflow <= 1'b0;
             delta_n <= 18'd0;
+            sum <= 18'd0;
+            delta_length <= 16'd0;
             gain_lock <= 1'b0;
             est_error <= 1'b0;
+            decided <= 1'b0;
         end else if (start_edge) begin
             mask_length <= mask_cycles;
             n_max <= 17'd0;
             n_min <= 17'd0;
-            max_faulty <= 1'b0;
-            min_faulty <= 1'b0;
+            max_overflow <= 1'b0;
+            min_overflow <= 1'b0;
             gain_lock <= 1'b0;
             est_error <= 1'b0;
+            decided <= 1'b0;
             timer <= SETTLE_LAST;
             high_phase <= 1'b1;
             if (mask_cycles == 16'd0 || mask_cycles > 16'h8000) begin
@@ -120,6 +132,7 @@ module estimator #(
                 state <= SETTLING;
             end
         end else begin
+            decided <= 1'b0;
             case (state)
                 SETTLING: begin
                     if (timer == '0)
@@ -140,13 +153,13 @@ module estimator #(
                         timer <= timer - 1'b1;
                     end else if (high_phase) begin
                         n_max <= count;
-                        max_faulty <= count_faulty;
+                        max_overflow <= overflow;
                         high_phase <= 1'b0;
                         timer <= SETTLE_LAST;
                         state <= SETTLING;
                     end else begin
                         n_min <= count;
-                        min_faulty <= count_faulty;
+                        min_overflow <= overflow;
                         forcing <= 1'b0;
                         state <= DECIDING;
                     end
@@ -154,8 +167,11 @@ module estimator #(
 
                 DECIDING: begin
                     delta_n <= difference;
+                    sum <= {1'b0, n_max} + {1'b0, n_min};
+                    delta_length <= mask_length;
                     gain_lock <= !failed;
                     est_error <= failed;
+                    decided <= 1'b1;
                     state <= IDLE;
                 end
 
@@ -165,8 +181,12 @@ module estimator #(
     end
 
     // Request the counter clear and the mask
-    assign clear = start_edge || (state == DRAINING && timer == '0 && high_phase);
+    // The clear between the masks leaves one REF cycle after N_max was taken, so
+    // its asynchronous arc into the counter cannot race the capture.
+    assign clear = start_edge || (state == SETTLING && timer == SETTLE_LAST && !high_phase);
     assign open = state == SETTLING && timer == '0 && !start_edge;
+
+    assign restart = start_edge;
 
     // Pass FINE_IN through outside a sequence
     assign fine = forcing ? {8{high_phase}} : fine_in;
