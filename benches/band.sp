@@ -11,9 +11,9 @@ ven en_src 0 {vdd}
 ren en_src en 50
 
 * codes all 0 and all 1
-xlow vdd 0 en ibias_low outp_low outn_low 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 div_low dco
+xlow vdd 0 en ibias_low outp_low outn_low 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 div_low dco
 xhigh vdd 0 en ibias_high outp_high outn_high vdd vdd vdd vdd vdd vdd vdd vdd vdd
-+ vdd vdd vdd vdd vdd vdd vdd vdd div_high dco
++ vdd vdd vdd vdd vdd vdd vdd vdd 0 div_high dco
 
 * PA driver and counter input as loads
 cpa_low_p outp_low 0 30f

@@ -3,7 +3,7 @@ Fine bank capacitance over every code
 vdd vdd 0 {vdd}
 vtank_p outp 0 dc {vdd/2} ac 0.5
 vtank_n outn 0 dc {vdd/2} ac 0.5 180
-xbank vdd 0 outp outn line7 line6 line5 line4 line3 line2 line1 line0 fine_bank
+xbank vdd 0 outp outn line7 line6 line5 line4 line3 line2 line1 line0 0 fine_bank
 vline7 line7 0 0
 vline6 line6 0 0
 vline5 line5 0 0

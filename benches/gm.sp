@@ -11,7 +11,7 @@ xcore vdd 0 en ibias core_p core_n dco_core
 vprobe_p outp core_p 0
 vprobe_n outn core_n 0
 xtank vdd 0 outp outn code code code code code code code code code
-+ code code code code code code code code div16 dco_tank
++ code code code code code code code code 0 div16 dco_tank
 vcode code 0 0
 cpa_p outp 0 30f
 cpa_n outn 0 30f

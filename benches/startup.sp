@@ -8,7 +8,7 @@ ven en_src 0 dc {vdd} pwl(0 0 10n 0 11n {vdd})
 ren en_src en 50
 
 * mid code: MSB = 8, LSB = 16, FINE = 128
-xdco vdd 0 en ibias outp outn vdd 0 0 0 vdd 0 0 0 0 vdd 0 0 0 0 0 0 0 div16 dco
+xdco vdd 0 en ibias outp outn vdd 0 0 0 vdd 0 0 0 0 vdd 0 0 0 0 0 0 0 0 div16 dco
 cpa_p outp 0 30f
 cpa_n outn 0 30f
 xload div16 0 0 vdd vdd load sky130_fd_sc_hd__buf_1

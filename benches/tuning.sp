@@ -4,7 +4,7 @@ vtank_p outp 0 dc {vdd/2} ac 0.5
 vtank_n outn 0 dc {vdd/2} ac 0.5 180
 xmsb vdd 0 outp outn msb3 msb2 msb1 msb0 msb_bank
 xlsb vdd 0 outp outn lsb4 lsb3 lsb2 lsb1 lsb0 lsb_bank
-xfine vdd 0 outp outn line7 line6 line5 line4 line3 line2 line1 line0 fine_bank
+xfine vdd 0 outp outn line7 line6 line5 line4 line3 line2 line1 line0 0 fine_bank
 vmsb3 msb3 0 0
 vmsb2 msb2 0 0
 vmsb1 msb1 0 0

@@ -11,7 +11,7 @@ ren en_src en 50
 
 * oscillator at FINE_IN = 128, MSB = 8, LSB = 16, PA driver load
 xdco vdd 0 en ibias outp outn vdd 0 0 0 vdd 0 0 0 0
-+ fine7_a fine6_a fine5_a fine4_a fine3_a fine2_a fine1_a fine0_a div16 dco
++ fine7_a fine6_a fine5_a fine4_a fine3_a fine2_a fine1_a fine0_a 0 div16 dco
 cpa_p outp 0 30f
 cpa_n outn 0 30f
 ikick outn outp pulse(0 2m 0 20p 20p 100p 1)

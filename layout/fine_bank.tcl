@@ -5,11 +5,12 @@ set pitch 9.0          ;# unit cell, square: the series MIM keeps 1.34 um (capm.
 set columns 16         ;# active units a row, each row one side
 set grid_rows 16       ;# a side is a 16 x 16 grid
 set track_y0 3.9       ;# LINE[0] track centre, just above the gate contact
-set track_pitch 0.46   ;# metal2 0.2 wide, so LINE[7] ends 1.08 um below the rail
+set track_pitch 0.46   ;# metal2 0.2 wide, nine tracks: LINE[0] to LINE[7], then DITHER or VSS
 set track_width 0.2
 set vdd_y 3.2
 set rail_width 1.2     ;# metal4 on the cell's top edge, up to the series MIMs' bottom plates, for the loss
 set spine_width 6.0    ;# metal5, both tank spines alike, for the loss
+set dither_line 8      ;# the ninth track, which a dither unit takes as its line
 
 proc rect {layer x1 y1 x2 y2} {
     box ${x1}um ${y1}um ${x2}um ${y2}um
@@ -29,7 +30,7 @@ proc track_y {bit} {
     expr {$::track_y0 + $bit * $::track_pitch}
 }
 
-# Draw one unit: bit 0 to 7 wires it to that line, -1 makes it a dummy, -2 a dummy with no rail
+# Draw one unit: bit 0 to 7 wires it to that line, 8 to the ninth track (DITHER), -1 makes it a dummy, -2 a dummy with no rail
 proc draw_unit {name bit} {
     load $name
     select top cell
@@ -140,7 +141,7 @@ proc dither {row column size} {
 }
 
 # Give every position of a side's grid its bit, symmetric about the centre
-# Positions pair with their point reflection. The centre pair holds bit 0 and a dummy,
+# Positions pair with their point reflection. The centre pair holds bit 0 and the dither unit,
 # and the other 127 pairs go to bits 7 down to 1 in dither order.
 proc centroid_map {size} {
     set last [expr {$size - 1}]
@@ -169,7 +170,7 @@ proc centroid_map {size} {
         }
     }
     dict set map $centre,$centre 0
-    dict set map [expr {$last - $centre}],[expr {$last - $centre}] -1
+    dict set map [expr {$last - $centre}],[expr {$last - $centre}] $::dither_line
     return $map
 }
 
@@ -211,6 +212,7 @@ proc port_label {text layer x1 y1 x2 y2} {
 for {set bit 0} {$bit < 8} {incr bit} {
     draw_unit fine_unit_b$bit $bit
 }
+draw_unit fine_unit_dither $dither_line
 draw_unit fine_dummy -1
 draw_unit fine_dummy_edge -2
 
@@ -232,6 +234,7 @@ for {set row 1} {$row < $last_row} {incr row} {
 }
 
 # Place the array inside a ring of dummies
+set dither_rows {}
 for {set row 0} {$row <= $last_row} {incr row} {
     for {set column 0} {$column <= $last_column} {incr column} {
         set bit -1
@@ -240,6 +243,9 @@ for {set row 0} {$row <= $last_row} {incr row} {
         }
         if {$row == 0 || $row == $last_row} {
             place fine_dummy_edge $column $row
+        } elseif {$bit == $dither_line} {
+            place fine_unit_dither $column $row
+            lappend dither_rows $row
         } elseif {$bit < 0} {
             place fine_dummy $column $row
         } else {
@@ -248,7 +254,7 @@ for {set row 0} {$row <= $last_row} {incr row} {
     }
 }
 
-# Draw the spines: VSS, VDD and LINE[0] to LINE[7] on metal3 on the left, OUTP and OUTN on the right
+# Draw the spines: VSS, VDD, LINE[0] to LINE[7] and DITHER on metal3 on the left, OUTP and OUTN on the right
 set width [expr {($last_column + 1) * $pitch}]
 set height [expr {($last_row + 1) * $pitch}]
 set vss_x {-1.9 -0.9}    ;# 1.34 um from the dummy column's shunt MIM (capm.11)
@@ -263,6 +269,14 @@ rect metal3 [lindex $vdd_x 0] 0 [lindex $vdd_x 1] $height
 for {set bit 0} {$bit < 8} {incr bit} {
     rect metal3 [lindex [line_x $bit] 0] 0 [lindex [line_x $bit] 1] $height
 }
+
+# Run DITHER's spine only between its two rows
+# A full-height spine beside LINE[7]'s would add about 40 fF to a line that must stay near 0.1 pF.
+set dither_x [line_x $dither_line]
+set dither_y [lsort -real [lmap row [lsort -unique $dither_rows] {row_y $row [track_y $dither_line]}]]
+set dither_bottom [expr {min([lindex $dither_y 0], $height / 2.0) - 0.5}]
+set dither_top [expr {max([lindex $dither_y end], $height / 2.0 + 1) + 0.5}]
+rect metal3 [lindex $dither_x 0] $dither_bottom [lindex $dither_x 1] $dither_top
 
 # Join each row's VSS strip to its spine
 for {set row 0} {$row <= $last_row} {incr row} {
@@ -300,6 +314,13 @@ for {set row 1} {$row < $last_row} {incr row} {
         rect metal2 [lindex $spine 0] [expr {$track - $half}] $width [expr {$track + $half}]
         via via2 [expr {([lindex $spine 0] + [lindex $spine 1]) / 2.0}] $track 0.28 0.4 metal2 metal3
     }
+
+    # Run the ninth track from DITHER's spine in the dither rows and from VSS's in all others
+    # Every unit then has the same tracks around it, while DITHER carries two rows, not 32.
+    set track [row_y $row [track_y $dither_line]]
+    set spine [expr {$row in $dither_rows ? $dither_x : $vss_x}]
+    rect metal2 [lindex $spine 0] [expr {$track - $half}] $width [expr {$track + $half}]
+    via via2 [expr {([lindex $spine 0] + [lindex $spine 1]) / 2.0}] $track 0.28 0.4 metal2 metal3
 }
 
 # Label the ports
@@ -309,6 +330,7 @@ port_label VDD metal3 [lindex $vdd_x 0] $label_y [lindex $vdd_x 1] [expr {$label
 for {set bit 0} {$bit < 8} {incr bit} {
     port_label LINE\[$bit\] metal3 [lindex [line_x $bit] 0] $label_y [lindex [line_x $bit] 1] [expr {$label_y + 1}]
 }
+port_label DITHER metal3 [lindex $dither_x 0] $label_y [lindex $dither_x 1] [expr {$label_y + 1}]
 port_label OUTP metal5 [lindex $outp_x 0] $label_y [lindex $outp_x 1] [expr {$label_y + 1}]
 port_label OUTN metal5 [lindex $outn_x 0] $label_y [lindex $outn_x 1] [expr {$label_y + 1}]
 

@@ -138,7 +138,7 @@ def fine_deck(header, netlist, fine_codes):
 vdd vdd 0 {{vdd}}
 vtank_p outp 0 dc {{vdd/2}} ac 0.5
 vtank_n outn 0 dc {{vdd/2}} ac 0.5 180
-xfine vdd 0 outp outn line7 line6 line5 line4 line3 line2 line1 line0 fine_bank
+xfine vdd 0 outp outn line7 line6 line5 line4 line3 line2 line1 line0 0 fine_bank
 {"".join(f"vline{bit} line{bit} 0 0{chr(10)}" for bit in reversed(range(8)))}
 .control
 * take this corner's supply from the operating point
@@ -213,7 +213,7 @@ ren en_src en 50
 
 * code bits, set before each run
 {"".join(f"v{pin} {pin} 0 dc 0{chr(10)}" for pin in pins)}
-xdco vdd 0 en ibias outp outn {" ".join(pins)} div16 dco
+xdco vdd 0 en ibias outp outn {" ".join(pins)} 0 div16 dco
 cpa_p outp 0 30f
 cpa_n outn 0 30f
 xload div16 0 0 vdd vdd load {BOUNDARY_CELL}
@@ -254,7 +254,7 @@ ven en 0 {{vdd}}
 xcore vdd 0 en ibias core_p core_n dco_core
 vprobe_p outp core_p 0
 vprobe_n outn core_n 0
-xtank vdd 0 outp outn {" ".join(pins)} div16 dco_tank
+xtank vdd 0 outp outn {" ".join(pins)} 0 div16 dco_tank
 cpa_p outp 0 30f
 cpa_n outn 0 30f
 xload div16 0 0 vdd vdd load {BOUNDARY_CELL}

@@ -10,7 +10,8 @@
 * The FINE lines, CLK and DIV16 keep their capacitance alone, because they carry
 * no tank current: each fine bit's P and N units return equal and opposite
 * currents on their shared line, and CLK and DIV16 are the buffer's and the
-* divider's outputs.
+* divider's outputs. DITHER also keeps its resistance, because its settling
+* within a DIV16 period is a figure of its own.
 
 * tank rails from the core to the coil's terminals
 * Metal5 40 um wide and 300 um long: 7.5 squares, 0.218 ohm and 99 fF a side.
@@ -51,7 +52,8 @@ cfar_n BANKN VSS 2.7f
 
 * tank rails from the core to the fine array's spines, and lines from the driver
 * Metal5 20 um wide and 100 um long: 5 squares, 0.145 ohm and 20.4 fF a side.
-.subckt wire_fine OUTP OUTN BANKP BANKN LINE7 LINE6 LINE5 LINE4 LINE3 LINE2 LINE1 LINE0 VSS
+.subckt wire_fine OUTP OUTN BANKP BANKN LINE7 LINE6 LINE5 LINE4 LINE3 LINE2 LINE1 LINE0
++ DITHER_DRIVER DITHER_BANK VSS
 cnear_p OUTP VSS 10.2f
 cnear_n OUTN VSS 10.2f
 rwire_p OUTP BANKP 0.145 tc1=3.5e-3
@@ -74,6 +76,12 @@ cline3 LINE3 VSS 5f
 cline2 LINE2 VSS 5f
 cline1 LINE1 VSS 5f
 cline0 LINE0 VSS 5f
+
+* DITHER from the driver
+* Metal3 0.6 um wide and 60 um long: 100 squares, 4.7 ohm and 5 fF.
+cdither_near DITHER_DRIVER VSS 2.5f
+rdither DITHER_DRIVER DITHER_BANK 4.7 tc1=3.424e-3
+cdither_far DITHER_BANK VSS 2.5f
 .ends
 
 * buffer taps from the core, clock and divided clock

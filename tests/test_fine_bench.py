@@ -8,7 +8,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 # OUTP and OUTN load the tank unequally, so reading OUTP's current alone would give 50 fF
 KNOWN_BANK = """* known bank
 .param vdd=1.8
-.subckt fine_bank vdd vss outp outn line7 line6 line5 line4 line3 line2 line1 line0
+.subckt fine_bank vdd vss outp outn line7 line6 line5 line4 line3 line2 line1 line0 dither
 racross outp outn 1k
 cp outp vss 100f
 cn outn vss 60f

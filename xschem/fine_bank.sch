@@ -10,7 +10,8 @@ C {iopin.sym} 0 -70 0 0 {name=p2 lab=VSS}
 C {iopin.sym} 0 -40 0 0 {name=p3 lab=OUTP}
 C {iopin.sym} 0 -10 0 0 {name=p4 lab=OUTN}
 C {iopin.sym} 0 20 0 0 {name=p5 lab=LINE[7:0]}
-T {Every unit has its own gate node and bias resistor, so each bit's mean step is that of one unit however the array is wired. A line at 0 V inverts the channel under the gate (more capacitance, lower frequency), a line at VDD only depletes it.} 0 60 0 0 0.2 0.2 {}
+C {iopin.sym} 0 50 0 0 {name=p6 lab=DITHER}
+T {Every unit has its own gate node and bias resistor, so each bit's mean step is that of one unit however the array is wired. A line at 0 V inverts the channel under the gate (more capacitance, lower frequency), a line at VDD only depletes it.} 0 80 0 0 0.2 0.2 {}
 T {series MIM 1 x 1 um, the smallest, sets the step near 26 kHz} 200 -130 0 0 0.2 0.2 {}
 T {shunt MIM 5 x 5 um, 53 fF, keeps both gate states far above the series MIM} 200 -110 0 0 0.2 0.2 {}
 T {gate 4 x 2 um, 8 um2, 63 fF inverted against 13 fF depleted} 200 -90 0 0 0.2 0.2 {}
@@ -271,3 +272,36 @@ C {sky130_fd_pr/res_high_po.sym} 700 2370 0 0 {name=RBN7[127:0] W=0.35 L=38 mult
 C {lab_pin.sym} 700 2340 0 1 {name=l174 lab=GATEN7[127:0]}
 C {lab_pin.sym} 700 2400 0 1 {name=l175 lab=VDD}
 C {lab_pin.sym} 680 2370 0 0 {name=l176 lab=VSS}
+
+T {dither unit, one a side, identical to the others, on its own line} 200 2480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 2520 0 0 {name=CSP_DITHER W=1 L=1 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 200 2490 0 1 {name=l177 lab=OUTP}
+C {lab_pin.sym} 200 2550 0 1 {name=l178 lab=GATEP_DITHER}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 350 2520 0 0 {name=CHP_DITHER W=5 L=5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 350 2490 0 1 {name=l179 lab=GATEP_DITHER}
+C {lab_pin.sym} 350 2550 0 1 {name=l180 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 500 2520 0 0 {name=MGP_DITHER W=4 L=2 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 520 2490 0 1 {name=l181 lab=DITHER}
+C {lab_pin.sym} 480 2520 0 0 {name=l182 lab=GATEP_DITHER}
+C {lab_pin.sym} 520 2550 0 1 {name=l183 lab=DITHER}
+C {lab_pin.sym} 520 2520 0 1 {name=l184 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 700 2520 0 0 {name=RBP_DITHER W=0.35 L=38 mult=1 model=res_high_po spiceprefix=X}
+C {lab_pin.sym} 700 2490 0 1 {name=l185 lab=GATEP_DITHER}
+C {lab_pin.sym} 700 2550 0 1 {name=l186 lab=VDD}
+C {lab_pin.sym} 680 2520 0 0 {name=l187 lab=VSS}
+
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 2670 0 0 {name=CSN_DITHER W=1 L=1 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 200 2640 0 1 {name=l188 lab=OUTN}
+C {lab_pin.sym} 200 2700 0 1 {name=l189 lab=GATEN_DITHER}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 350 2670 0 0 {name=CHN_DITHER W=5 L=5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 350 2640 0 1 {name=l190 lab=GATEN_DITHER}
+C {lab_pin.sym} 350 2700 0 1 {name=l191 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 500 2670 0 0 {name=MGN_DITHER W=4 L=2 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 520 2640 0 1 {name=l192 lab=DITHER}
+C {lab_pin.sym} 480 2670 0 0 {name=l193 lab=GATEN_DITHER}
+C {lab_pin.sym} 520 2700 0 1 {name=l194 lab=DITHER}
+C {lab_pin.sym} 520 2670 0 1 {name=l195 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 700 2670 0 0 {name=RBN_DITHER W=0.35 L=38 mult=1 model=res_high_po spiceprefix=X}
+C {lab_pin.sym} 700 2640 0 1 {name=l196 lab=GATEN_DITHER}
+C {lab_pin.sym} 700 2700 0 1 {name=l197 lab=VDD}
+C {lab_pin.sym} 680 2670 0 0 {name=l198 lab=VSS}

@@ -8,8 +8,10 @@ T {Fine line driver} 0 -160 0 0 0.4 0.4 {}
 C {iopin.sym} 0 -100 0 0 {name=p1 lab=VDD}
 C {iopin.sym} 0 -70 0 0 {name=p2 lab=VSS}
 C {ipin.sym} 0 -40 0 0 {name=p3 lab=FINE[7:0]}
-C {opin.sym} 0 -10 0 0 {name=p4 lab=LINE[7:0]}
-T {Two inverters a bit, so a high FINE bit puts its line at VDD. The output stage scales with the bit's 2 x 2^k unit gates. Bit 7 charges its line in about 2 ns at slow and leaves 6 ns of the 10 ns budget to the units' own gate nodes.} 0 30 0 0 0.2 0.2 {}
+C {ipin.sym} 0 -10 0 0 {name=p5 lab=DITHER_IN}
+C {opin.sym} 0 20 0 0 {name=p4 lab=LINE[7:0]}
+C {opin.sym} 0 50 0 0 {name=p6 lab=DITHER}
+T {Two inverters a bit, so a high FINE bit puts its line at VDD. The output stage scales with the bit's 2 x 2^k unit gates. Bit 7 charges its line in about 2 ns at slow and leaves 6 ns of the 10 ns budget to the units' own gate nodes.} 0 80 0 0 0.2 0.2 {}
 
 T {bit 7, 256 gates, about 8 pF of fast load} 600 100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 100 0 0 {name=MFP7 W=15 L=0.15 nf=3 mult=1 ad=1.45 as=2.9 pd=10.58 ps=21.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -184,3 +186,25 @@ C {lab_pin.sym} 420 1920 0 1 {name=l125 lab=LINE[0]}
 C {lab_pin.sym} 380 1950 0 0 {name=l126 lab=MID0}
 C {lab_pin.sym} 420 1980 0 1 {name=l127 lab=VSS}
 C {lab_pin.sym} 420 1950 0 1 {name=l128 lab=VSS}
+
+T {DITHER, bit 4's stages on two gates and two rows of track, so the line takes a small part of the 6.5 ns DIV16 period} 600 2100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 2100 0 0 {name=MFPD W=1.9 L=0.15 nf=1 mult=1 ad=0.551 as=0.551 pd=4.38 ps=4.38 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 2070 0 1 {name=l129 lab=VDD}
+C {lab_pin.sym} 180 2100 0 0 {name=l130 lab=DITHER_IN}
+C {lab_pin.sym} 220 2130 0 1 {name=l131 lab=MID_DITHER}
+C {lab_pin.sym} 220 2100 0 1 {name=l132 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 200 2200 0 0 {name=MFND W=0.75 L=0.15 nf=1 mult=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 2170 0 1 {name=l133 lab=MID_DITHER}
+C {lab_pin.sym} 180 2200 0 0 {name=l134 lab=DITHER_IN}
+C {lab_pin.sym} 220 2230 0 1 {name=l135 lab=VSS}
+C {lab_pin.sym} 220 2200 0 1 {name=l136 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 400 2100 0 0 {name=MOPD W=7.5 L=0.15 nf=1 mult=1 ad=2.175 as=2.175 pd=15.58 ps=15.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 2070 0 1 {name=l137 lab=VDD}
+C {lab_pin.sym} 380 2100 0 0 {name=l138 lab=MID_DITHER}
+C {lab_pin.sym} 420 2130 0 1 {name=l139 lab=DITHER}
+C {lab_pin.sym} 420 2100 0 1 {name=l140 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 400 2200 0 0 {name=MOND W=3 L=0.15 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 2170 0 1 {name=l141 lab=DITHER}
+C {lab_pin.sym} 380 2200 0 0 {name=l142 lab=MID_DITHER}
+C {lab_pin.sym} 420 2230 0 1 {name=l143 lab=VSS}
+C {lab_pin.sym} 420 2200 0 1 {name=l144 lab=VSS}
