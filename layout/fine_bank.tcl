@@ -5,8 +5,9 @@ set pitch 9.0          ;# unit cell, square: the series MIM keeps 1.34 um (capm.
 set columns 16         ;# active units a row, each row one side
 set grid_rows 16       ;# a side is a 16 x 16 grid
 set track_y0 3.9       ;# LINE[0] track centre, just above the gate contact
-set track_pitch 0.46   ;# metal2 0.2 wide, nine tracks: LINE[0] to LINE[7], then DITHER or VSS
+set track_pitch 0.4    ;# metal2 0.2 wide, nine tracks: LINE[0] to LINE[7], then DITHER or VSS
 set track_width 0.2
+set track_pad 0.28     ;# height of the via pads on the tracks, 0.16 um from the next track
 set vdd_y 3.2
 set rail_width 1.2     ;# metal4 on the cell's top edge, up to the series MIMs' bottom plates, for the loss
 set spine_width 6.0    ;# metal5, both tank spines alike, for the loss
@@ -17,12 +18,16 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-# Paint a via with square metal pads on both sides
-proc via {type x y size pad lower upper} {
+# Paint a via with metal pads on both sides, square unless given a height
+proc via {type x y size pad lower upper {height ""}} {
+    if {$height eq ""} {
+        set height $pad
+    }
     set half [expr {$size / 2.0}]
     set padhalf [expr {$pad / 2.0}]
-    rect $lower [expr {$x - $padhalf}] [expr {$y - $padhalf}] [expr {$x + $padhalf}] [expr {$y + $padhalf}]
-    rect $upper [expr {$x - $padhalf}] [expr {$y - $padhalf}] [expr {$x + $padhalf}] [expr {$y + $padhalf}]
+    set padtop [expr {$height / 2.0}]
+    rect $lower [expr {$x - $padhalf}] [expr {$y - $padtop}] [expr {$x + $padhalf}] [expr {$y + $padtop}]
+    rect $upper [expr {$x - $padhalf}] [expr {$y - $padtop}] [expr {$x + $padhalf}] [expr {$y + $padtop}]
     rect $type [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
 
@@ -30,7 +35,8 @@ proc track_y {bit} {
     expr {$::track_y0 + $bit * $::track_pitch}
 }
 
-# Draw one unit: bit 0 to 7 wires it to that line, 8 to the ninth track (DITHER), -1 makes it a dummy, -2 a dummy with no rail
+# Draw one unit: bit 0 to 7 wires it to that line, 8 to the ninth track (DITHER),
+# -1 makes it a dummy, -2 a dummy with no rail
 proc draw_unit {name bit} {
     load $name
     select top cell
@@ -118,8 +124,8 @@ proc draw_unit {name bit} {
         # Tie the resistor to VDD and the strap to the bit's line
         rect metal1 0.4 2.4 0.75 3.45
         via via1 0.575 $::vdd_y 0.26 0.4 metal1 metal2
-        via via1 6.065 [track_y $bit] 0.26 0.4 metal1 metal2
-        via via1 8.415 [track_y $bit] 0.26 0.4 metal1 metal2
+        via via1 6.065 [track_y $bit] 0.26 0.4 metal1 metal2 $::track_pad
+        via via1 8.415 [track_y $bit] 0.26 0.4 metal1 metal2 $::track_pad
     } else {
         # Tie every device node of a dummy to the tap
         rect metal1 5.5 0.5 5.8 1.0
@@ -270,8 +276,8 @@ for {set bit 0} {$bit < 8} {incr bit} {
     rect metal3 [lindex [line_x $bit] 0] 0 [lindex [line_x $bit] 1] $height
 }
 
-# Run DITHER's spine only between its two rows
-# A full-height spine beside LINE[7]'s would add about 40 fF to a line that must stay near 0.1 pF.
+# Run DITHER's spine only between its two rows and its label
+# A full-height spine would lie beside LINE[7]'s for 306 um, on a line that must stay near 0.1 pF.
 set dither_x [line_x $dither_line]
 set dither_y [lsort -real [lmap row [lsort -unique $dither_rows] {row_y $row [track_y $dither_line]}]]
 set dither_bottom [expr {min([lindex $dither_y 0], $height / 2.0) - 0.5}]
@@ -312,7 +318,7 @@ for {set row 1} {$row < $last_row} {incr row} {
         set track [row_y $row [track_y $bit]]
         set spine [line_x $bit]
         rect metal2 [lindex $spine 0] [expr {$track - $half}] $width [expr {$track + $half}]
-        via via2 [expr {([lindex $spine 0] + [lindex $spine 1]) / 2.0}] $track 0.28 0.4 metal2 metal3
+        via via2 [expr {([lindex $spine 0] + [lindex $spine 1]) / 2.0}] $track 0.28 0.4 metal2 metal3 $track_pad
     }
 
     # Run the ninth track from DITHER's spine in the dither rows and from VSS's in all others
@@ -320,7 +326,7 @@ for {set row 1} {$row < $last_row} {incr row} {
     set track [row_y $row [track_y $dither_line]]
     set spine [expr {$row in $dither_rows ? $dither_x : $vss_x}]
     rect metal2 [lindex $spine 0] [expr {$track - $half}] $width [expr {$track + $half}]
-    via via2 [expr {([lindex $spine 0] + [lindex $spine 1]) / 2.0}] $track 0.28 0.4 metal2 metal3
+    via via2 [expr {([lindex $spine 0] + [lindex $spine 1]) / 2.0}] $track 0.28 0.4 metal2 metal3 $track_pad
 }
 
 # Label the ports

@@ -187,7 +187,7 @@ C {lab_pin.sym} 380 1950 0 0 {name=l126 lab=MID0}
 C {lab_pin.sym} 420 1980 0 1 {name=l127 lab=VSS}
 C {lab_pin.sym} 420 1950 0 1 {name=l128 lab=VSS}
 
-T {DITHER, bit 4's stages on two gates and two rows of track, so the line takes a small part of the 6.5 ns DIV16 period} 600 2100 0 0 0.2 0.2 {}
+T {DITHER, bit 4's stages, 2 gates and two rows of track, about 0.2 pF, so the line settles well inside the 6.5 ns DIV16 period} 600 2100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 2100 0 0 {name=MFPD W=1.9 L=0.15 nf=1 mult=1 ad=0.551 as=0.551 pd=4.38 ps=4.38 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 2070 0 1 {name=l129 lab=VDD}
 C {lab_pin.sym} 180 2100 0 0 {name=l130 lab=DITHER_IN}
