@@ -7,7 +7,8 @@ vtank_p outp 0 sin({vdd/2} 25m 2.44g)
 vtank_n outn 0 sin({vdd/2} -25m 2.44g)
 
 * DITHER rises at 10 ns and falls at 30 ns, then bit 7 rises at 50 ns and falls at 75 ns
-* DITHER goes first, because bit 7's tail would still exceed 1 % of DITHER's step 20 ns on.
+* DITHER goes first, because 1 % of its step is under 0.01 % of bit 7's, which bit 7's
+* slow tail takes longer than 20 ns to reach.
 * Each drive enters through 50 ohm and a standard cell.
 vdither dither_src 0 pwl(0 0 10n 0 10.1n {vdd} 30n {vdd} 30.1n 0)
 rdither dither_src dither 50

@@ -188,22 +188,22 @@ C {lab_pin.sym} 420 1980 0 1 {name=l127 lab=VSS}
 C {lab_pin.sym} 420 1950 0 1 {name=l128 lab=VSS}
 
 T {DITHER, bit 4's stages, 2 gates and two rows of track, about 0.2 pF, so the line settles well inside the 6.5 ns DIV16 period} 600 2100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 2100 0 0 {name=MFPD W=1.9 L=0.15 nf=1 mult=1 ad=0.551 as=0.551 pd=4.38 ps=4.38 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 200 2100 0 0 {name=MFP_DITHER W=1.9 L=0.15 nf=1 mult=1 ad=0.551 as=0.551 pd=4.38 ps=4.38 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 2070 0 1 {name=l129 lab=VDD}
 C {lab_pin.sym} 180 2100 0 0 {name=l130 lab=DITHER_IN}
 C {lab_pin.sym} 220 2130 0 1 {name=l131 lab=MID_DITHER}
 C {lab_pin.sym} 220 2100 0 1 {name=l132 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 200 2200 0 0 {name=MFND W=0.75 L=0.15 nf=1 mult=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 2200 0 0 {name=MFN_DITHER W=0.75 L=0.15 nf=1 mult=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 2170 0 1 {name=l133 lab=MID_DITHER}
 C {lab_pin.sym} 180 2200 0 0 {name=l134 lab=DITHER_IN}
 C {lab_pin.sym} 220 2230 0 1 {name=l135 lab=VSS}
 C {lab_pin.sym} 220 2200 0 1 {name=l136 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 400 2100 0 0 {name=MOPD W=7.5 L=0.15 nf=1 mult=1 ad=2.175 as=2.175 pd=15.58 ps=15.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 400 2100 0 0 {name=MOP_DITHER W=7.5 L=0.15 nf=1 mult=1 ad=2.175 as=2.175 pd=15.58 ps=15.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 2070 0 1 {name=l137 lab=VDD}
 C {lab_pin.sym} 380 2100 0 0 {name=l138 lab=MID_DITHER}
 C {lab_pin.sym} 420 2130 0 1 {name=l139 lab=DITHER}
 C {lab_pin.sym} 420 2100 0 1 {name=l140 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 400 2200 0 0 {name=MOND W=3 L=0.15 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 2200 0 0 {name=MON_DITHER W=3 L=0.15 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 2170 0 1 {name=l141 lab=DITHER}
 C {lab_pin.sym} 380 2200 0 0 {name=l142 lab=MID_DITHER}
 C {lab_pin.sym} 420 2230 0 1 {name=l143 lab=VSS}
