@@ -11,7 +11,7 @@ ren en_src en 50
 
 * MSB = 8, LSB = 16, FINE from the sources below, PA driver and counter input as loads
 xdco vdd 0 en ibias outp outn vdd 0 0 0 vdd 0 0 0 0
-+ fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 div16 dco
++ fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 0 div16 dco
 cpa_p outp 0 30f
 cpa_n outn 0 30f
 xload div16 0 0 vdd vdd load sky130_fd_sc_hd__buf_1

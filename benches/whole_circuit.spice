@@ -11,7 +11,7 @@ ren en_src en 50
 
 * oscillator at FINE_IN = 128, MSB = 8, LSB = 16, PA driver load
 xdco vdd 0 en ibias outp outn vdd 0 0 0 vdd 0 0 0 0
-+ fine7_a fine6_a fine5_a fine4_a fine3_a fine2_a fine1_a fine0_a 0 div16 dco
++ fine7_a fine6_a fine5_a fine4_a fine3_a fine2_a fine1_a fine0_a dither_a div16 dco
 cpa_p outp 0 30f
 cpa_n outn 0 30f
 ikick outn outp pulse(0 2m 0 20p 20p 100p 1)
@@ -35,10 +35,11 @@ xstart_in start_pin 0 0 vdd_logic vdd_logic start_cell sky130_fd_sc_hd__buf_1
 a_in [ref_cell rst_cell start_cell div16 vdd_logic 0] [ref rst_n start div16_d hi lo] bridge_in
 .model bridge_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
 
-* logic: MASK_CYCLES = 4, FINE_IN = 128
+* logic: MASK_CYCLES = 4, FINE_IN = 128, dither off
 a_logic [lo lo lo lo lo lo lo lo lo lo lo lo lo hi lo lo
-+ hi lo lo lo lo lo lo lo start rst_n div16_d ref]
-+ [d_spare d_cnt_mask d_overflow d_count16 d_count15 d_count14 d_count13 d_count12 d_count11
++ hi lo lo lo lo lo lo lo start rst_n div16_d ref
++ lo lo lo lo lo lo]
++ [d_dither d_cnt_mask d_overflow d_count16 d_count15 d_count14 d_count13 d_count12 d_count11
 + d_count10 d_count9 d_count8 d_count7 d_count6 d_count5 d_count4 d_count3 d_count2 d_count1
 + d_count0 d_est_error d_gain_lock d_delta17 d_delta16 d_delta15 d_delta14 d_delta13 d_delta12
 + d_delta11 d_delta10 d_delta9 d_delta8 d_delta7 d_delta6 d_delta5 d_delta4 d_delta3 d_delta2
@@ -47,8 +48,8 @@ a_logic [lo lo lo lo lo lo lo lo lo lo lo lo lo hi lo lo
 .model logic_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/dco_cosim.vvp"] delay=1p
 
 * logic to analog: the FINE word drives the IP's boundary cells
-a_fine [d_fine7 d_fine6 d_fine5 d_fine4 d_fine3 d_fine2 d_fine1 d_fine0]
-+ [fine7_a fine6_a fine5_a fine4_a fine3_a fine2_a fine1_a fine0_a] bridge_fine
+a_fine [d_fine7 d_fine6 d_fine5 d_fine4 d_fine3 d_fine2 d_fine1 d_fine0 d_dither]
++ [fine7_a fine6_a fine5_a fine4_a fine3_a fine2_a fine1_a fine0_a dither_a] bridge_fine
 .model bridge_fine dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p
 
 * logic to analog for measurement only, an unknown level reading 0
