@@ -11,13 +11,14 @@ import numpy
 
 from measure import frequency as crossings
 from measure import tables
-from model import decks, estimate, leeson
+from model import count, decks, deviation, dither, estimate, leeson
 from model.tank import FINE_CODES, LSB_CODES, MSB_CODES, Bank, Code, Core, Tank, read_coil
 
 COIL = os.path.join(decks.ROOT, "spice", "coil.spice")
 
 CALIBRATION = Code(8, 16, 128)
 COMPARED = [Code(0, 0, 0), Code(3, 20, 64), Code(10, 8, 192), Code(13, 24, 32), Code(15, 31, 255)]
+FINE_RANGE = [CALIBRATION._replace(fine=0), CALIBRATION._replace(fine=FINE_CODES - 1)]
 
 # Kicked transient and its measuring window
 STOP = 20e-9
@@ -35,6 +36,21 @@ OFFSET = 1e6
 OFFSETS = [1e4, 2e4, 5e4, 1e5, 2e5, 5e5, 1e6, 2e6, 5e6, 1e7]
 NOISE_SPAN = 0.1
 NOISE_POINTS = 41
+
+# The common mode of a differential oscillator moves at twice its frequency
+COMMON_FREQUENCY = 2 * CORE_FREQUENCY
+
+# Deviation at the estimate's channel and 80 MHz either side
+DEVIATIONS_KHZ = [250, 500]
+CHANNEL_OFFSETS = [0.0, -80e6, 80e6]
+
+# Dither under modulation, 2^22 DIV16 clocks in Welch segments of 2^16
+DITHER_CLOCKS = 2**22
+DITHER_SEGMENT = 2**16
+DITHER_BAND = (0.95e6, 1.05e6)
+DITHER_DEVIATION_KHZ = 250
+DATA_RATE = 1e6
+DATA_SEED = 1
 
 
 class BenchError(RuntimeError):
@@ -107,11 +123,12 @@ def oscillator_figures(table, start, stop):
     return {
         "frequency": crossings.frequency(table["time"], table["tank"], start, stop),
         "amplitude": (tank.max() - tank.min()) / 2,
+        "common": float(numpy.mean(table["common"][inside])),
     }
 
 
 def read_sweep(path, start, stop):
-    table = tables.read_waveforms(path, ["tank"])
+    table = tables.read_waveforms(path, ["tank", "common"])
     if table["time"][-1] < stop * (1 - 1e-6):
         raise tables.TableError(f"{path}: transient ends at {table['time'][-1] * 1e9:g} ns, before {stop * 1e9:g} ns")
     return oscillator_figures(table, start, stop)
@@ -181,6 +198,55 @@ def write_curve(path, tank, guess):
                     handle.write(f"{msb} {lsb} {fine} {value}\n")
 
 
+def read_common(path):
+    record = tables.read_record(path)
+    tables.require(record, ["common_f", "common_s"], path)
+    if len(record["common_f"]) != 1:
+        raise tables.TableError(f"{path}: expected one common-mode point")
+    capacitance = record["common_f"][0]
+    if not 0 < capacitance < 10e-12:
+        raise tables.TableError(f"{path}: common-mode capacitance {capacitance:g} F out of range")
+    return capacitance
+
+
+def fine_range_error(model, transistors):
+    if not transistors > 0:
+        raise ValueError(f"transistor fine range {transistors:g} Hz is not positive")
+    return 100 * abs(model - transistors) / transistors
+
+
+def dither_figures(step_hz, divided_hz, dev_code, centre):
+    """Dither tone and noise figures at one step and DIV16 frequency.
+
+    The tone figure is the largest sideband over every constant fraction 1 to
+    31, whose lines fall on multiples of f_DIV16/32. The noise figure is L(f)
+    under modulation by random data at 1 Mb/s, centre plus or minus DEV_CODE,
+    from the phase at the DIV16 edges, averaged over the Welch bins from 0.95
+    to 1.05 MHz. The phase between edges is piecewise linear, which moves L(f)
+    at 1 MHz by less than 0.01 dB.
+    """
+    level, fraction, offset = dither.largest_tone(step_hz, divided_hz)
+    say(f"largest dither tone {level:.1f} dBc at {offset / 1e6:.2f} MHz, FINE_FRAC {fraction}")
+
+    # Phase error under modulation
+    fractions = dither.modulated_fractions(divided_hz, DITHER_CLOCKS, dev_code, centre, DATA_RATE, count.REF_HZ, DATA_SEED)
+    phase = dither.phase_error(step_hz, 1 / divided_hz, fractions)
+    frequency, density, segments = dither.welch(phase, divided_hz, DITHER_SEGMENT)
+
+    # Check the estimate's scale against the phase's own variance
+    total = numpy.sum(density) * frequency[1]
+    if not abs(total - phase.var()) <= 0.01 * phase.var():
+        raise BenchError(f"Welch estimate holds {total:.4g} rad^2 against a phase variance of {phase.var():.4g}")
+    inside = (frequency >= DITHER_BAND[0]) & (frequency <= DITHER_BAND[1])
+    noise = 10 * math.log10(numpy.mean(density[inside]) / 2)
+    white = dither.white_bound_dbc(step_hz, divided_hz)
+    say(
+        f"dither noise {noise:.1f} dBc/Hz at 1 MHz ({inside.sum()} bins of {frequency[1] / 1e3:.2f} kHz, "
+        f"{segments} Hann segments), white-quantiser level {white:.1f} dBc/Hz, DEV_CODE {dev_code}"
+    )
+    return {"dither_noise_dbc": noise, "dither_tone_dbc": level, "dither_white_dbc": white, "dither_dev_code": dev_code}
+
+
 def cpu_seconds():
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     return usage.ru_utime + usage.ru_stime
@@ -201,22 +267,33 @@ def run():
         handle.write(decks.boundary_cell(env["PDK_ROOT"]))
     header, netlist = env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"]
 
-    # Sweep the banks
-    fine_codes = {0, estimate.FINE_MID, FINE_CODES - 1, CALIBRATION.fine} | {code.fine for code in COMPARED}
-    simulate(folder, "banks", decks.banks_deck(header, netlist))
-    msb, lsb = read_banks(os.path.join(folder, "banks.dat"))
-    simulate(folder, "fine", decks.fine_deck(header, netlist, fine_codes))
-    fine = read_fine(os.path.join(folder, "fine.dat"), fine_codes)
-
-    # Drive the core alone over its swing
-    simulate(folder, "core", decks.core_deck(header, netlist, CORE_AMPLITUDES, CORE_FREQUENCY, CORE_PERIODS, CORE_STEP))
-    core = read_core(os.path.join(folder, "core.txt"), CORE_AMPLITUDES, CORE_FREQUENCY, CORE_SETTLE / CORE_FREQUENCY)
-    tank = Tank(inductance, loss, msb, lsb, fine, core)
-
-    # Run the calibration and comparison codes
-    codes = [CALIBRATION] + COMPARED
+    # Run the calibration, comparison and fine-range codes
+    codes = [CALIBRATION] + COMPARED + FINE_RANGE
     simulate(folder, "sweep", decks.sweep_deck(header, netlist, cell, codes, supply, STOP, STEP))
     measured = [read_sweep(os.path.join(folder, f"sweep{index}.txt"), STOP - MEASURE, STOP) for index in range(len(codes))]
+
+    # Bias the AC runs at the oscillating tank's own DC level
+    level = measured[0]["common"]
+    levels = [figure["common"] for figure in measured]
+    say(f"tank DC level {level:.4f} V at the calibration code, {min(levels):.4f} to {max(levels):.4f} V over the codes")
+
+    # Sweep the banks
+    fine_codes = {0, 1, estimate.FINE_MID, FINE_CODES - 1} | {code.fine for code in codes}
+    simulate(folder, "banks", decks.banks_deck(header, netlist, level))
+    msb, lsb = read_banks(os.path.join(folder, "banks.dat"))
+    simulate(folder, "fine", decks.fine_deck(header, netlist, fine_codes, level))
+    fine = read_fine(os.path.join(folder, "fine.dat"), fine_codes)
+
+    # Take the tank's common-mode capacitance for the core's run
+    simulate(folder, "common", decks.common_deck(header, netlist, cell, CALIBRATION, level, COMMON_FREQUENCY))
+    common = read_common(os.path.join(folder, "common.dat"))
+    say(f"common mode {common * 1e15:.1f} fF at {COMMON_FREQUENCY / 1e9:g} GHz")
+
+    # Drive the core alone over its swing
+    core_deck = decks.core_deck(header, netlist, CORE_AMPLITUDES, CORE_FREQUENCY, CORE_PERIODS, CORE_STEP, common)
+    simulate(folder, "core", core_deck)
+    core = read_core(os.path.join(folder, "core.txt"), CORE_AMPLITUDES, CORE_FREQUENCY, CORE_SETTLE / CORE_FREQUENCY)
+    tank = Tank(inductance, loss, msb, lsb, fine, core)
 
     # Calibrate the fixed part and compare
     fixed = tank.calibrate(CALIBRATION, measured[0]["frequency"], measured[0]["amplitude"])
@@ -225,7 +302,7 @@ def run():
         f"{measured[0]['frequency'] / 1e9:.5f} GHz, {measured[0]['amplitude']:.3f} V"
     )
     errors = []
-    for code, figure in zip(COMPARED, measured[1:]):
+    for code, figure in zip(COMPARED, measured[1 : 1 + len(COMPARED)]):
         model = tank.frequency(code, figure["frequency"])
         errors.append(100 * (model - figure["frequency"]) / figure["frequency"])
         say(
@@ -233,11 +310,20 @@ def run():
             f"model {model / 1e9:.5f} GHz and {tank.amplitude(code, model):.3f} V, error {errors[-1]:+.3f} %"
         )
 
+    # Compare the fine range at the calibration's coarse code
+    low, high = measured[-2]["frequency"], measured[-1]["frequency"]
+    model_range = tank.frequency(FINE_RANGE[1], high) - tank.frequency(FINE_RANGE[0], low)
+    range_error = fine_range_error(model_range, high - low)
+    say(
+        f"fine range at MSB {CALIBRATION.msb}, LSB {CALIBRATION.lsb}: transistors {(high - low) / 1e6:.4f} MHz, "
+        f"model {model_range / 1e6:.4f} MHz, error {range_error:.2f} %"
+    )
+
     # Write the model's frequency over the coarse codes and the transistors' points for the datasheet
     write_curve(os.path.join(folder, "frequency.txt"), tank, measured[0]["frequency"])
     with open(os.path.join(folder, "compared.txt"), "w") as handle:
         handle.write("msb lsb fine transistors_hz model_hz\n")
-        for code, figure in zip(codes, measured):
+        for code, figure in zip(codes[: 1 + len(COMPARED)], measured):
             handle.write(f"{code.msb} {code.lsb} {code.fine} {figure['frequency']:.6e} {tank.frequency(code, figure['frequency']):.6e}\n")
 
     # Estimate the step at the estimation code
@@ -246,6 +332,34 @@ def run():
     f_high = tank.frequency(code._replace(fine=FINE_CODES - 1), centre)
     step = estimate.step_error(f_low, f_high)
     say(f"estimation code {tuple(code)} at {centre / 1e9:.5f} GHz")
+
+    # Take the fine codes that the deviation cases land on, then their AC runs
+    middle = estimate.FINE_MID * deviation.FRACTION
+    cases = deviation.cases(tank, code, centre, DEVIATIONS_KHZ, CHANNEL_OFFSETS)
+    needed = set().union(*(deviation.fine_codes(middle, case["dev_code"]) for case in cases))
+    missing = sorted(needed - set(fine.points))
+    if missing:
+        simulate(folder, "deviation", decks.fine_deck(header, netlist, missing, level, name="deviation"))
+        for added, sweep in read_fine(os.path.join(folder, "deviation.dat"), missing).points.items():
+            fine.points.setdefault(added, sweep)
+
+    # Deviation through the model's fine response
+    worst = None
+    for case in cases:
+        truth, error = deviation.error_pct(tank, case, middle)
+        if worst is None or error > worst[0]:
+            worst = (error, case, truth)
+    deviation_error, case, truth = worst
+    say(
+        f"worst deviation {case['deviation_khz']} kHz at {case['offset_hz'] / 1e6:+g} MHz "
+        f"({case['channel_hz'] / 1e9:.5f} GHz, code {tuple(case['code'])}): DEV_CODE {case['dev_code']}, "
+        f"DELTA_N {case['delta_n']}, true {truth / 1e3:.2f} kHz, error {deviation_error:.3f} % over {len(cases)} cases"
+    )
+
+    # Dither tones and noise from the accumulator's sequence at the mean step
+    divided = centre / count.RATIO
+    dev_code = deviation.dev_code(DITHER_DEVIATION_KHZ, count.MAX_CYCLES, step["delta_n"])
+    figures_dither = dither_figures(step["true_step_hz"], divided, dev_code, middle)
 
     # Take noise and loss of core and tank at the estimation code
     start, stop = centre * (1 - NOISE_SPAN), centre * (1 + NOISE_SPAN)
@@ -275,6 +389,13 @@ def run():
         "step_error_pct": abs(step["error_pct"]),
         "freq_error_pct": max(abs(error) for error in errors),
         "phase_noise_dbc": estimate_1mhz,
+        "fine_range_error_pct": range_error,
+        "deviation_error_pct": deviation_error,
+        **figures_dither,
+        "fine_range_mhz": (high - low) / 1e6,
+        "model_fine_range_mhz": model_range / 1e6,
+        "tank_level_v": level,
+        "common_ff": common * 1e15,
         "fixed_ff": fixed * 1e15,
         "fixed_ms": tank.fixed_conductance * 1e3,
         "estimation_msb": code.msb,

@@ -56,13 +56,13 @@ def code_levels(code):
     return bits(code.msb, 4) + bits(code.lsb, 5) + bits(code.fine, 8)
 
 
-def banks_deck(header, netlist):
+def banks_deck(header, netlist, level):
     return preamble("Model bank capacitance, MSB and LSB banks", header, netlist) + f"""
 vdd vdd 0 {{vdd}}
-vmsb_p msb_p 0 dc {{vdd/2}} ac 0.5
-vmsb_n msb_n 0 dc {{vdd/2}} ac 0.5 180
-vlsb_p lsb_p 0 dc {{vdd/2}} ac 0.5
-vlsb_n lsb_n 0 dc {{vdd/2}} ac 0.5 180
+vmsb_p msb_p 0 dc {level:.6g} ac 0.5
+vmsb_n msb_n 0 dc {level:.6g} ac 0.5 180
+vlsb_p lsb_p 0 dc {level:.6g} ac 0.5
+vlsb_n lsb_n 0 dc {level:.6g} ac 0.5 180
 xmsb vdd 0 msb_p msb_n {" ".join(MSB_PINS)} msb_bank
 xlsb vdd 0 lsb_p lsb_n {" ".join(LSB_PINS)} lsb_bank
 {"".join(f"v{pin} {pin} 0 0{chr(10)}" for pin in MSB_PINS + LSB_PINS)}
@@ -109,7 +109,7 @@ end
 """
 
 
-def fine_deck(header, netlist, fine_codes):
+def fine_deck(header, netlist, fine_codes, level, name="fine"):
     codes = sorted(set(fine_codes))
     sweep = "\n".join(
         "\n".join(
@@ -125,7 +125,7 @@ def fine_deck(header, netlist, fine_codes):
                 "  let frequency_hz = real(frequency[point])",
                 "  let fine_f = c_fine[point]",
                 "  let fine_s = g_fine[point]",
-                "  print code frequency_hz fine_f fine_s >> fine.dat",
+                f"  print code frequency_hz fine_f fine_s >> {name}.dat",
                 "  let point = point + 1",
                 "end",
                 "destroy $curplot",
@@ -136,8 +136,8 @@ def fine_deck(header, netlist, fine_codes):
     )
     return preamble("Model bank capacitance, fine bank", header, netlist) + f"""
 vdd vdd 0 {{vdd}}
-vtank_p outp 0 dc {{vdd/2}} ac 0.5
-vtank_n outn 0 dc {{vdd/2}} ac 0.5 180
+vtank_p outp 0 dc {level:.6g} ac 0.5
+vtank_n outn 0 dc {level:.6g} ac 0.5 180
 xfine vdd 0 outp outn line7 line6 line5 line4 line3 line2 line1 line0 fine_bank
 {"".join(f"vline{bit} line{bit} 0 0{chr(10)}" for bit in reversed(range(8)))}
 .control
@@ -153,7 +153,7 @@ let level_high = op1.supply
 """
 
 
-def core_deck(header, netlist, amplitudes, frequency, periods, step):
+def core_deck(header, netlist, amplitudes, frequency, periods, step, common_capacitance):
     drives = "".join(
         f"""
 * {amplitude:g} V peak
@@ -161,7 +161,7 @@ ibias{index} ibias{index} 0 25u
 xcore{index} vdd 0 vdd ibias{index} outp{index} outn{index} dco_core
 vdrive_p{index} outp{index} cm{index} dc 0 sin(0 {amplitude / 2:g} {frequency:g})
 vdrive_n{index} outn{index} cm{index} dc 0 sin(0 {-amplitude / 2:g} {frequency:g})
-ccm{index} cm{index} 0 2p
+ccm{index} cm{index} 0 {common_capacitance:.6g}
 """
         for index, amplitude in enumerate(amplitudes)
     )
@@ -170,8 +170,8 @@ ccm{index} cm{index} 0 2p
 vdd vdd 0 {{vdd}}
 
 * Each core is driven by a pure differential sine. Its common mode floats on
-* 2 pF, about the capacitance of both tank nodes to ground, so that it settles
-* where the core's own currents balance, as in the oscillator.
+* the tank's own common-mode capacitance, so that it settles where the core's
+* currents balance, as in the oscillator.
 {drives}
 .option rshunt=1e10
 
@@ -197,7 +197,8 @@ def sweep_deck(header, netlist, cell, codes, supply, stop, step):
         runs += [
             f"tran {step:g} {stop:g} 0 {step:g}",
             "let tank = v(outp) - v(outn)",
-            f"wrdata sweep{index}.txt tank",
+            "let common = (v(outp) + v(outn))/2",
+            f"wrdata sweep{index}.txt tank common",
             "destroy $curplot",
             "",
         ]
@@ -234,6 +235,75 @@ set numdgt=15
 * Each code starts from its own operating point, because an MSB or LSB change
 * inside one transient leaves the bank plates drifting for hundreds of ns.
 {chr(10).join(runs)}
+.endc
+.end
+"""
+
+
+def tank_ports(path=ASSEMBLY):
+    # Read the port names of dco_tank from the assembly, continuation lines included
+    ports, inside = None, False
+    with open(path) as handle:
+        for line in handle:
+            fields = line.split()
+            if fields[:2] == [".subckt", "dco_tank"]:
+                ports, inside = fields[2:], True
+            elif inside and fields[:1] == ["+"]:
+                ports += fields[1:]
+            elif inside:
+                break
+    if not ports:
+        raise ValueError(f"{path}: no subcircuit dco_tank")
+    return ports
+
+
+def tank_nodes(code, path=ASSEMBLY):
+    # Map each port of dco_tank to a node, and set the code's bits and any idle input
+    pins = dict(zip(MSB_PINS + LSB_PINS + FINE_PINS, code_levels(code)))
+    fixed = {"VDD": "vdd", "VSS": "0", "OUTP": "outp", "OUTN": "outn", "DIV16": "div16"}
+    nodes, sources = [], []
+    for port in tank_ports(path):
+        name = port.lower().replace("[", "").replace("]", "")
+        if port in fixed:
+            nodes.append(fixed[port])
+        elif name in pins:
+            nodes.append(name)
+            sources.append(f"v{name} {name} 0 {{{pins[name]}*vdd}}")
+        elif name == "dither":
+            nodes.append(name)
+            sources.append(f"v{name} {name} 0 0")
+        else:
+            raise ValueError(f"dco_tank port {port} has no node in the common-mode deck")
+    return nodes, sources
+
+
+def common_deck(header, netlist, cell, code, level, frequency):
+    nodes, sources = tank_nodes(code)
+    return preamble("Model common-mode capacitance of the tank", header, netlist, cell) + f"""
+.option klu
+
+* supply and code
+vdd vdd 0 {{vdd}}
+{chr(10).join(sources)}
+
+* both tank nodes driven together at the tank's DC level
+vcm_p outp 0 dc {level:.6g} ac 1
+vcm_n outn 0 dc {level:.6g} ac 1
+xtank {" ".join(nodes)} dco_tank
+cpa_p outp 0 30f
+cpa_n outn 0 30f
+xload div16 0 0 vdd vdd load {BOUNDARY_CELL}
+
+* Leakage alone sets the divider's dynamic nodes at DC. A noiseless 10 Gohm
+* from every node defines them.
+.option rshunt=1e10
+
+.control
+ac lin 1 {frequency:g} {frequency:g}
+let current = i(vcm_p) + i(vcm_n)
+let common_f = -imag(current)/(2*pi*real(frequency))
+let common_s = -real(current)
+print common_f common_s > common.dat
 .endc
 .end
 """

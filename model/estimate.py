@@ -14,15 +14,19 @@ FINE_LOW = 0
 FINE_HIGH = count.FINE_CODES
 
 
-def estimation_code(tank):
-    # Take the MSB and LSB codes that put the middle fine code nearest the band centre
+def nearest_code(tank, target):
+    # Take the MSB and LSB codes that put the middle fine code nearest the target
     best = None
     for msb, lsb in itertools.product(range(MSB_CODES), range(LSB_CODES)):
         code = Code(msb, lsb, FINE_MID)
-        frequency = tank.frequency(code)
-        if best is None or abs(frequency - BAND_CENTER) < abs(best[1] - BAND_CENTER):
+        frequency = tank.frequency(code, target)
+        if best is None or abs(frequency - target) < abs(best[1] - target):
             best = (code, frequency)
-    code, frequency = best
+    return best
+
+
+def estimation_code(tank):
+    code, frequency = nearest_code(tank, BAND_CENTER)
     if not BAND_LOW <= frequency <= BAND_HIGH:
         raise ValueError(f"no code puts FINE = {FINE_MID} inside the band (nearest {frequency / 1e9:.4f} GHz)")
     return code, frequency

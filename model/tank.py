@@ -134,36 +134,47 @@ class Tank:
         self.fixed = fixed
         self.fixed_conductance = fixed_conductance
 
-    def bank_capacitance(self, code, frequency):
+    def dither_unit(self, frequency):
+        # The dither unit is drawn like bit 0's, so it takes bit 0's step
+        return (
+            self.fine.capacitance(1, frequency) - self.fine.capacitance(0, frequency),
+            self.fine.conductance(1, frequency) - self.fine.conductance(0, frequency),
+        )
+
+    def bank_capacitance(self, code, frequency, dither=0.0):
+        unit = self.dither_unit(frequency)[0] if dither else 0.0
         return (
             self.msb.capacitance(code.msb, frequency)
             + self.lsb.capacitance(code.lsb, frequency)
             + self.fine.capacitance(code.fine, frequency)
+            + dither * unit
         )
 
-    def bank_conductance(self, code, frequency):
+    def bank_conductance(self, code, frequency, dither=0.0):
+        unit = self.dither_unit(frequency)[1] if dither else 0.0
         return (
             self.msb.conductance(code.msb, frequency)
             + self.lsb.conductance(code.lsb, frequency)
             + self.fine.conductance(code.fine, frequency)
+            + dither * unit
         )
 
     def coil_conductance(self, frequency):
         omega = 2 * math.pi * frequency
         return self.loss / (self.loss**2 + (omega * self.inductance) ** 2)
 
-    def conductance(self, code, frequency):
-        return self.bank_conductance(code, frequency) + self.coil_conductance(frequency) + self.fixed_conductance
+    def conductance(self, code, frequency, dither=0.0):
+        return self.bank_conductance(code, frequency, dither) + self.coil_conductance(frequency) + self.fixed_conductance
 
-    def amplitude(self, code, frequency):
+    def amplitude(self, code, frequency, dither=0.0):
         # The swing grows until the core's conductance cancels the tank's loss
-        return self.core.amplitude(-self.conductance(code, frequency))
+        return self.core.amplitude(-self.conductance(code, frequency, dither))
 
-    def core_capacitance(self, code, frequency):
-        return self.core.capacitance(self.amplitude(code, frequency)) if self.core else 0.0
+    def core_capacitance(self, code, frequency, dither=0.0):
+        return self.core.capacitance(self.amplitude(code, frequency, dither)) if self.core else 0.0
 
-    def capacitance(self, code, frequency):
-        return self.bank_capacitance(code, frequency) + self.core_capacitance(code, frequency) + self.fixed
+    def capacitance(self, code, frequency, dither=0.0):
+        return self.bank_capacitance(code, frequency, dither) + self.core_capacitance(code, frequency, dither) + self.fixed
 
     def calibrate(self, code, frequency, amplitude=None):
         # Everything that the banks and the core do not hold at this code is the fixed part
@@ -177,11 +188,13 @@ class Tank:
         self.fixed_conductance = -core_g - self.bank_conductance(code, frequency) - self.coil_conductance(frequency)
         return self.fixed
 
-    def frequency(self, code, guess=2.44e9, tolerance=1e-9, iterations=100):
+    def frequency(self, code, guess=2.44e9, tolerance=1e-9, iterations=100, dither=0.0):
         # Iterate, because the banks and the core's swing move with frequency
+        if not 0 <= dither < 1:
+            raise ValueError(f"dither fraction {dither:g} outside [0, 1)")
         frequency = guess
         for _ in range(iterations):
-            update = tank_frequency(self.inductance, self.capacitance(code, frequency), self.loss)
+            update = tank_frequency(self.inductance, self.capacitance(code, frequency, dither), self.loss)
             if abs(update - frequency) <= tolerance * frequency:
                 return update
             frequency = update

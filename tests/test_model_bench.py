@@ -57,12 +57,13 @@ def test_garbled_fine_sweep_fails(tmp_path):
         bench.read_fine(str(path), {0, 255})
 
 
-def sine_table(path, frequency, amplitude, stop=20e-9, step=5e-12, name="tank"):
+def sine_table(path, frequency, amplitude, stop=20e-9, step=5e-12, name="tank", level=0.7):
     time = numpy.arange(0.0, stop + step / 2, step)
     tank = amplitude * numpy.sin(2 * math.pi * frequency * time + 0.3)
+    common = level + 0.05 * numpy.cos(4 * math.pi * frequency * time)
     with open(path, "w") as handle:
-        handle.write(f"time {name}\n")
-        for row in zip(time, tank):
+        handle.write(f"time {name} common\n")
+        for row in zip(time, tank, common):
             handle.write(" ".join(f"{value:.15e}" for value in row) + "\n")
 
 
@@ -74,6 +75,7 @@ def test_oscillator_by_hand(tmp_path, frequency, amplitude):
     print(f"{figures['frequency'] / 1e9:.6f} GHz, {figures['amplitude']:.4f} V")
     assert figures["frequency"] == pytest.approx(frequency, rel=1e-5)
     assert figures["amplitude"] == pytest.approx(amplitude, rel=2e-3)
+    assert figures["common"] == pytest.approx(0.7, abs=2e-3)
 
 
 def test_short_or_unnamed_sweep_fails(tmp_path):
@@ -179,3 +181,35 @@ def test_curve_writes_every_coarse_code_and_marks_a_failure(tmp_path):
     rows = {tuple(int(value) for value in line.split()[:3]): line.split()[3] for line in lines[1:]}
     assert float(rows[(15, 31, 255)]) == pytest.approx(2.1e9 + 511e6 + 255e3, rel=1e-6)
     assert rows[(2, 3, 128)] == "nan"
+
+
+def test_common_mode_point_is_read(tmp_path):
+    path = tmp_path / "common.dat"
+    path.write_text("common_f = 1.234e-12\ncommon_s = 2.0e-4\n")
+    assert bench.read_common(str(path)) == pytest.approx(1.234e-12, rel=1e-12)
+    for text in ("common_f = 1.2e-12\n", "common_f = -3e-13\ncommon_s = 1e-4\n", "common_f = nan\ncommon_s = 1e-4\n", ""):
+        path.write_text(text)
+        with pytest.raises(ValueError):
+            bench.read_common(str(path))
+
+
+def test_fine_range_error():
+    assert bench.fine_range_error(6.5e6, 6.6e6) == pytest.approx(100 * 0.1 / 6.6, rel=1e-12)
+    assert bench.fine_range_error(6.7e6, 6.6e6) == pytest.approx(100 * 0.1 / 6.6, rel=1e-12)
+    with pytest.raises(ValueError):
+        bench.fine_range_error(6.6e6, -1e5)
+
+
+def test_dither_figures_at_a_typical_step():
+    figures = bench.dither_figures(28e3, 2.44e9 / 16, 283, 128 * 32)
+    print(figures)
+    assert figures["dither_tone_dbc"] == pytest.approx(-74.7, abs=0.1)
+    assert figures["dither_white_dbc"] == pytest.approx(-151.4, abs=0.1)
+    assert -180 < figures["dither_noise_dbc"] < figures["dither_white_dbc"]
+
+
+def test_dither_noise_grows_with_the_step():
+    small = bench.dither_figures(20e3, 2.44e9 / 16, 283, 128 * 32)
+    large = bench.dither_figures(40e3, 2.44e9 / 16, 283, 128 * 32)
+    for name in ("dither_noise_dbc", "dither_tone_dbc", "dither_white_dbc"):
+        assert large[name] - small[name] == pytest.approx(20 * math.log10(2), abs=0.01)
