@@ -210,9 +210,10 @@ def read_common(path):
 
 
 def fine_range_error(model, transistors):
-    if not transistors > 0:
-        raise ValueError(f"transistor fine range {transistors:g} Hz is not positive")
-    return 100 * abs(model - transistors) / transistors
+    # A range of the wrong sign is a large error, not a failed run
+    if transistors == 0:
+        raise ValueError("transistor fine range is zero")
+    return 100 * abs(model - transistors) / abs(transistors)
 
 
 def dither_figures(step_hz, divided_hz, dev_code, centre):

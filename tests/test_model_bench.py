@@ -196,8 +196,9 @@ def test_common_mode_point_is_read(tmp_path):
 def test_fine_range_error():
     assert bench.fine_range_error(6.5e6, 6.6e6) == pytest.approx(100 * 0.1 / 6.6, rel=1e-12)
     assert bench.fine_range_error(6.7e6, 6.6e6) == pytest.approx(100 * 0.1 / 6.6, rel=1e-12)
+    assert bench.fine_range_error(6.6e6, -3e4) == pytest.approx(100 * 6.63e6 / 3e4, rel=1e-12)
     with pytest.raises(ValueError):
-        bench.fine_range_error(6.6e6, -1e5)
+        bench.fine_range_error(6.6e6, 0.0)
 
 
 def test_dither_figures_at_a_typical_step():
