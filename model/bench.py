@@ -216,20 +216,8 @@ def fine_range_error(model, transistors):
     return 100 * abs(model - transistors) / abs(transistors)
 
 
-def dither_figures(step_hz, divided_hz, dev_code, centre):
-    """Dither tone and noise figures at one step and DIV16 frequency.
-
-    The tone figure is the largest sideband over every constant fraction 1 to
-    31, whose lines fall on multiples of f_DIV16/32. The noise figure is L(f)
-    under modulation by random data at 1 Mb/s, centre plus or minus DEV_CODE,
-    from the phase at the DIV16 edges, averaged over the Welch bins from 0.95
-    to 1.05 MHz. The phase between edges is piecewise linear, which moves L(f)
-    at 1 MHz by less than 0.01 dB.
-    """
-    level, fraction, offset = dither.largest_tone(step_hz, divided_hz)
-    say(f"largest dither tone {level:.1f} dBc at {offset / 1e6:.2f} MHz, FINE_FRAC {fraction}")
-
-    # Phase error under modulation
+def dither_noise(step_hz, divided_hz, dev_code, centre):
+    # Take L(f) over the band from the phase at the DIV16 edges under random data
     fractions = dither.modulated_fractions(divided_hz, DITHER_CLOCKS, dev_code, centre, DATA_RATE, count.REF_HZ, DATA_SEED)
     phase = dither.phase_error(step_hz, 1 / divided_hz, fractions)
     frequency, density, segments = dither.welch(phase, divided_hz, DITHER_SEGMENT)
@@ -239,11 +227,35 @@ def dither_figures(step_hz, divided_hz, dev_code, centre):
     if not abs(total - phase.var()) <= 0.01 * phase.var():
         raise BenchError(f"Welch estimate holds {total:.4g} rad^2 against a phase variance of {phase.var():.4g}")
     inside = (frequency >= DITHER_BAND[0]) & (frequency <= DITHER_BAND[1])
-    noise = 10 * math.log10(numpy.mean(density[inside]) / 2)
+    return 10 * math.log10(numpy.mean(density[inside]) / 2), inside.sum(), frequency[1], segments
+
+
+def dither_figures(step_hz, divided_hz, dev_code, fine):
+    """Dither tone and noise figures at one step and DIV16 frequency.
+
+    The tone figure is the largest sideband over every constant fraction 1 to
+    31, whose lines fall on multiples of f_DIV16/32. The noise figure is L(f)
+    under modulation by random data at 1 Mb/s, FINE_IN * 32 + FINE_FRAC plus or
+    minus DEV_CODE, averaged over the Welch bins from 0.95 to 1.05 MHz, and taken
+    at the worst FINE_FRAC of 0 to 31, because the pair of fractions that the
+    data toggles between sets where the shaped noise lies. The phase between
+    DIV16 edges is piecewise linear, which moves L(f) at 1 MHz by less than
+    0.01 dB.
+    """
+    level, fraction, offset = dither.largest_tone(step_hz, divided_hz)
+    say(f"largest dither tone {level:.1f} dBc at {offset / 1e6:.2f} MHz, FINE_FRAC {fraction}")
+
+    # Run the modulation at every FINE_FRAC
+    noises = []
+    for fine_fraction in range(dither.STATES):
+        noise, bins, resolution, segments = dither_noise(step_hz, divided_hz, dev_code, fine * dither.STATES + fine_fraction)
+        noises.append((noise, fine_fraction))
+    noise, worst = max(noises)
     white = dither.white_bound_dbc(step_hz, divided_hz)
     say(
-        f"dither noise {noise:.1f} dBc/Hz at 1 MHz ({inside.sum()} bins of {frequency[1] / 1e3:.2f} kHz, "
-        f"{segments} Hann segments), white-quantiser level {white:.1f} dBc/Hz, DEV_CODE {dev_code}"
+        f"dither noise at 1 MHz {min(noises)[0]:.1f} to {noise:.1f} dBc/Hz over FINE_FRAC, worst at {worst} "
+        f"({bins} bins of {resolution / 1e3:.2f} kHz, {segments} Hann segments), "
+        f"white-quantiser level {white:.1f} dBc/Hz, DEV_CODE {dev_code}"
     )
     return {"dither_noise_dbc": noise, "dither_tone_dbc": level, "dither_white_dbc": white, "dither_dev_code": dev_code}
 
@@ -360,7 +372,7 @@ def run():
     # Dither tones and noise from the accumulator's sequence at the mean step
     divided = centre / count.RATIO
     dev_code = deviation.dev_code(DITHER_DEVIATION_KHZ, count.MAX_CYCLES, step["delta_n"])
-    figures_dither = dither_figures(step["true_step_hz"], divided, dev_code, middle)
+    figures_dither = dither_figures(step["true_step_hz"], divided, dev_code, estimate.FINE_MID)
 
     # Take noise and loss of core and tank at the estimation code
     start, stop = centre * (1 - NOISE_SPAN), centre * (1 + NOISE_SPAN)

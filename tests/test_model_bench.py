@@ -202,7 +202,7 @@ def test_fine_range_error():
 
 
 def test_dither_figures_at_a_typical_step():
-    figures = bench.dither_figures(28e3, 2.44e9 / 16, 283, 128 * 32)
+    figures = bench.dither_figures(28e3, 2.44e9 / 16, 283, 128)
     print(figures)
     assert figures["dither_tone_dbc"] == pytest.approx(-74.7, abs=0.1)
     assert figures["dither_white_dbc"] == pytest.approx(-151.4, abs=0.1)
@@ -210,7 +210,7 @@ def test_dither_figures_at_a_typical_step():
 
 
 def test_dither_noise_grows_with_the_step():
-    small = bench.dither_figures(20e3, 2.44e9 / 16, 283, 128 * 32)
-    large = bench.dither_figures(40e3, 2.44e9 / 16, 283, 128 * 32)
+    small = bench.dither_figures(20e3, 2.44e9 / 16, 283, 128)
+    large = bench.dither_figures(40e3, 2.44e9 / 16, 283, 128)
     for name in ("dither_noise_dbc", "dither_tone_dbc", "dither_white_dbc"):
         assert large[name] - small[name] == pytest.approx(20 * math.log10(2), abs=0.01)
