@@ -32,10 +32,12 @@ export SETUP_SLACK_MARGIN = 0.1
 export COLD_LIB_FILES = $(CELL_LIB_DIR)/sky130_fd_sc_hd__ss_n40C_1v60.lib
 
 # Floorplan
-export CORE_UTILIZATION = 35
+# Spread the cells, because the divider's wide adders packed at a density of 0.6
+# left thousands of metal1 shorts for the detailed router.
+export CORE_UTILIZATION = 30
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN = 2
-export PLACE_DENSITY = 0.6
+export PLACE_DENSITY = 0.45
 
 # Write each corner's worst slack after the final report
 export POST_FINAL_REPORT_TCL = $(FLOW_DIR)/corner_slack.tcl
