@@ -40,6 +40,12 @@ NOISE_POINTS = 41
 # The common mode of a differential oscillator moves at twice its frequency
 COMMON_FREQUENCY = 2 * CORE_FREQUENCY
 
+# Common-mode tone on the oscillating tank. It sits two bins of the measuring
+# window above twice the oscillation, so that the tank's own current at 2f and
+# its image about 2f stay out of the reading.
+TONE_OFFSET = 2 / MEASURE
+TONE_AMPLITUDE = 10e-3
+
 # Deviation at the estimate's channel and 80 MHz either side
 DEVIATIONS_KHZ = [250, 500]
 CHANNEL_OFFSETS = [0.0, -80e6, 80e6]
@@ -114,16 +120,41 @@ def read_fine(path, codes):
     return fine
 
 
+def whole_periods(time, values, frequency, start):
+    period = 1 / frequency
+    periods = math.floor((time[-1] - start) / period + 1e-6)
+    if periods < 2:
+        raise tables.TableError(f"fewer than two periods after {start * 1e9:g} ns")
+    inside = (time >= start - 1e-15) & (time <= start + periods * period + 1e-15)
+    return time[inside], values[inside]
+
+
+def fourier(time, values, frequency):
+    # Take the sine and cosine parts of one frequency over a whole number of its periods
+    omega = 2 * math.pi * frequency
+    span = time[-1] - time[0]
+    sine = 2 * numpy.trapezoid(values * numpy.sin(omega * time), time) / span
+    cosine = 2 * numpy.trapezoid(values * numpy.cos(omega * time), time) / span
+    return sine, cosine
+
+
+def third_harmonic(time, values, frequency, start):
+    time, values = whole_periods(time, values, frequency, start)
+    return math.hypot(*fourier(time, values, 3 * frequency)) / math.hypot(*fourier(time, values, frequency))
+
+
 def oscillator_figures(table, start, stop):
-    # Read frequency and peak amplitude over the measuring window
+    # Read frequency, peak amplitude and third harmonic over the measuring window
     inside = (table["time"] >= start) & (table["time"] <= stop)
     if inside.sum() < 2:
         raise tables.TableError(f"no samples from {start * 1e9:g} to {stop * 1e9:g} ns")
     tank = table["tank"][inside]
+    frequency = crossings.frequency(table["time"], table["tank"], start, stop)
     return {
-        "frequency": crossings.frequency(table["time"], table["tank"], start, stop),
+        "frequency": frequency,
         "amplitude": (tank.max() - tank.min()) / 2,
         "common": float(numpy.mean(table["common"][inside])),
+        "third": third_harmonic(table["time"][inside], tank, frequency, start),
     }
 
 
@@ -135,25 +166,18 @@ def read_sweep(path, start, stop):
 
 
 def describing_function(time, current, amplitude, frequency, start):
-    # Take the fundamental of the core's current against the drive A sin(wt), over whole periods
-    period = 1 / frequency
-    periods = math.floor((time[-1] - start) / period + 1e-6)
-    if periods < 2:
-        raise tables.TableError(f"fewer than two drive periods after {start * 1e9:g} ns")
-    inside = (time >= start - 1e-15) & (time <= start + periods * period + 1e-15)
-    time, current = time[inside], current[inside]
-    omega = 2 * math.pi * frequency
-    span = time[-1] - time[0]
-    in_phase = 2 * numpy.trapezoid(current * numpy.sin(omega * time), time) / span
-    quadrature = 2 * numpy.trapezoid(current * numpy.cos(omega * time), time) / span
-    return in_phase / amplitude, quadrature / (omega * amplitude)
+    # Take the fundamental of the core's current against the drive A sin(wt), and its third harmonic
+    time, current = whole_periods(time, current, frequency, start)
+    in_phase, quadrature = fourier(time, current, frequency)
+    third = math.hypot(*fourier(time, current, 3 * frequency))
+    return in_phase / amplitude, quadrature / (2 * math.pi * frequency * amplitude), third
 
 
 def read_core(path, amplitudes, frequency, start):
     names = [f"current{index}" for index in range(len(amplitudes))]
     table = tables.read_waveforms(path, names)
     points = [describing_function(table["time"], table[name], amplitude, frequency, start) for name, amplitude in zip(names, amplitudes)]
-    return Core(amplitudes, [point[0] for point in points], [point[1] for point in points])
+    return Core(amplitudes, *zip(*points))
 
 
 def read_columns(path, names):
@@ -207,6 +231,46 @@ def read_common(path):
     if not 0 < capacitance < 10e-12:
         raise tables.TableError(f"{path}: common-mode capacitance {capacitance:g} F out of range")
     return capacitance
+
+
+def tone_admittance(table, frequency, tone, start, stop):
+    """Common-mode admittance of the oscillating tank at the tone, from a least-squares fit.
+
+    The fit holds the oscillation's harmonics, the tone, its images about 2f
+    and a straight line, so a window that is not a whole number of periods
+    of each leaves no leak into the tone.
+    """
+    inside = (table["time"] >= start) & (table["time"] <= stop)
+    time = table["time"][inside]
+    lines = sorted({order * frequency for order in range(1, 7)} | {tone, 4 * frequency - tone, tone - 2 * frequency, tone + 2 * frequency})
+    if len(time) < 4 * len(lines) or min(numpy.diff(lines)) < 1 / (stop - start):
+        raise tables.TableError(f"tone at {tone / 1e9:.4f} GHz not resolved in {(stop - start) * 1e9:g} ns")
+    columns = [numpy.ones_like(time), time - time.mean()]
+    for line in lines:
+        columns += [numpy.cos(2 * math.pi * line * time), numpy.sin(2 * math.pi * line * time)]
+    basis = numpy.column_stack(columns)
+    index = 2 + 2 * lines.index(tone)
+    phasors = []
+    for name in ("current", "common"):
+        fit = numpy.linalg.lstsq(basis, table[name][inside], rcond=None)[0]
+        phasors.append(complex(fit[index], -fit[index + 1]))
+    current, voltage = phasors
+    if not abs(voltage) > 0:
+        raise tables.TableError("no tone on the tank")
+    return current / voltage, abs(voltage)
+
+
+def read_tone(path, frequency, tone, start, stop):
+    table = tables.read_waveforms(path, ["current", "common"])
+    if table["time"][-1] < stop * (1 - 1e-6):
+        raise tables.TableError(f"{path}: transient ends at {table['time'][-1] * 1e9:g} ns, before {stop * 1e9:g} ns")
+    admittance, level = tone_admittance(table, frequency, tone, start, stop)
+    if not abs(level - TONE_AMPLITUDE) <= 0.01 * TONE_AMPLITUDE:
+        raise tables.TableError(f"{path}: tone of {level * 1e3:.3f} mV against {TONE_AMPLITUDE * 1e3:g} mV driven")
+    capacitance = admittance.imag / (2 * math.pi * tone)
+    if not 0 < capacitance < 10e-12:
+        raise tables.TableError(f"{path}: common-mode capacitance {capacitance:g} F out of range")
+    return capacitance, admittance.real
 
 
 def fine_range_error(model, transistors):
@@ -297,10 +361,17 @@ def run():
     simulate(folder, "fine", decks.fine_deck(header, netlist, fine_codes, level))
     fine = read_fine(os.path.join(folder, "fine.dat"), fine_codes)
 
-    # Take the tank's common-mode capacitance for the core's run
+    # Take the tank's common-mode capacitance while it swings as at the calibration code
     simulate(folder, "common", decks.common_deck(header, netlist, cell, CALIBRATION, level, COMMON_FREQUENCY))
-    common = read_common(os.path.join(folder, "common.dat"))
-    say(f"common mode {common * 1e15:.1f} fF at {COMMON_FREQUENCY / 1e9:g} GHz")
+    common_ac = read_common(os.path.join(folder, "common.dat"))
+    swing, tone = measured[0], 2 * measured[0]["frequency"] + TONE_OFFSET
+    tone_deck = decks.tone_deck(header, netlist, cell, CALIBRATION, level, swing["amplitude"], swing["frequency"], tone, TONE_AMPLITUDE, STOP, STEP)
+    simulate(folder, "tone", tone_deck)
+    common, common_g = read_tone(os.path.join(folder, "tone.txt"), swing["frequency"], tone, STOP - MEASURE, STOP)
+    say(
+        f"common mode {common * 1e15:.1f} fF and {common_g * 1e3:.3f} mS at {tone / 1e9:.4f} GHz while swinging {swing['amplitude']:.3f} V, "
+        f"{common_ac * 1e15:.1f} fF from the AC run at {COMMON_FREQUENCY / 1e9:g} GHz"
+    )
 
     # Drive the core alone over its swing
     core_deck = decks.core_deck(header, netlist, CORE_AMPLITUDES, CORE_FREQUENCY, CORE_PERIODS, CORE_STEP, common)
@@ -314,13 +385,17 @@ def run():
         f"fixed part {fixed * 1e15:.2f} fF and {tank.fixed_conductance * 1e3:.3f} mS at "
         f"{measured[0]['frequency'] / 1e9:.5f} GHz, {measured[0]['amplitude']:.3f} V"
     )
-    errors = []
+    shift, third = tank.shift(measured[0]["frequency"], measured[0]["amplitude"])
+    say(f"third harmonic {100 * third:.2f} % and shift {100 * shift:+.3f} % at the calibration code, transistors {100 * measured[0]['third']:.2f} %")
+    errors, thirds = [], []
     for code, figure in zip(COMPARED, measured[1 : 1 + len(COMPARED)]):
         model = tank.frequency(code, figure["frequency"])
         errors.append(100 * (model - figure["frequency"]) / figure["frequency"])
+        thirds.append((100 * tank.third_harmonic(code, model), 100 * figure["third"]))
         say(
-            f"code {tuple(code)}: transistors {figure['frequency'] / 1e9:.5f} GHz and {figure['amplitude']:.3f} V, "
-            f"model {model / 1e9:.5f} GHz and {tank.amplitude(code, model):.3f} V, error {errors[-1]:+.3f} %"
+            f"code {tuple(code)}: transistors {figure['frequency'] / 1e9:.5f} GHz, {figure['amplitude']:.3f} V and "
+            f"third harmonic {thirds[-1][1]:.2f} %, model {model / 1e9:.5f} GHz, {tank.amplitude(code, model):.3f} V and "
+            f"{thirds[-1][0]:.2f} %, error {errors[-1]:+.3f} %"
         )
 
     # Compare the fine range at the calibration's coarse code
@@ -409,6 +484,9 @@ def run():
         "model_fine_range_mhz": model_range / 1e6,
         "tank_level_v": level,
         "common_ff": common * 1e15,
+        "common_ac_ff": common_ac * 1e15,
+        "third_harmonic_pct": max(thirds, key=lambda pair: pair[1])[1],
+        "model_third_harmonic_pct": max(thirds, key=lambda pair: pair[1])[0],
         "fixed_ff": fixed * 1e15,
         "fixed_ms": tank.fixed_conductance * 1e3,
         "estimation_msb": code.msb,

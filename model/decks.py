@@ -309,6 +309,44 @@ print common_f common_s > common.dat
 """
 
 
+def tone_deck(header, netlist, cell, code, level, amplitude, frequency, tone, tone_amplitude, stop, step):
+    nodes, sources = tank_nodes(code)
+    nodes = [{"outp": "tank_p", "outn": "tank_n"}.get(node, node) for node in nodes]
+    return preamble("Model common-mode capacitance of the swinging tank", header, netlist, cell) + f"""
+.option klu
+
+* supply and code
+vdd vdd 0 {{vdd}}
+{chr(10).join(sources)}
+
+* the calibration code's swing, and a common-mode tone in series on both sides
+vswing_p outp 0 dc 0 sin({level:.6g} {amplitude / 2:.6g} {frequency:.8g})
+vswing_n outn 0 dc 0 sin({level:.6g} {-amplitude / 2:.6g} {frequency:.8g})
+vtone_p tank_p outp dc 0 sin(0 {tone_amplitude:g} {tone:.8g})
+vtone_n tank_n outn dc 0 sin(0 {tone_amplitude:g} {tone:.8g})
+xtank {" ".join(nodes)} dco_tank
+cpa_p tank_p 0 30f
+cpa_n tank_n 0 30f
+xload div16 0 0 vdd vdd load {BOUNDARY_CELL}
+
+* Leakage alone sets the divider's dynamic nodes at DC. A noiseless 10 Gohm
+* from every node defines them.
+.option rshunt=1e10
+
+.save i(vtone_p) i(vtone_n) v(tank_p) v(tank_n)
+.control
+tran {step:g} {stop:g} 0 {step:g}
+let current = -(i(vtone_p) + i(vtone_n))
+let common = (v(tank_p) + v(tank_n))/2
+set wr_singlescale
+set wr_vecnames
+set numdgt=15
+wrdata tone.txt current common
+.endc
+.end
+"""
+
+
 def noise_deck(header, netlist, cell, code, start, stop, points):
     levels = code_levels(code)
     pins = MSB_PINS + LSB_PINS + FINE_PINS

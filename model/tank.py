@@ -55,6 +55,18 @@ def tank_capacitance(inductance, frequency, loss=0.0):
     return 1 / (inductance * (omega**2 + (loss / inductance) ** 2))
 
 
+def harmonic_shift(inductance, frequency, amplitude, third, loss=0.0):
+    """Relative frequency shift from the third harmonic of the core's current.
+
+    The harmonic's reactive power in the tank must be balanced at the
+    fundamental, which lowers the frequency by (4/3)(V3/V1)^2, where the tank
+    shows the susceptance (8/3) omega C at 3 omega.
+    """
+    capacitance = tank_capacitance(inductance, frequency, loss)
+    ratio = third / ((8 / 3) * 2 * math.pi * frequency * capacitance * amplitude)
+    return -(4 / 3) * ratio**2, ratio
+
+
 def interpolate(axis, values, point, label):
     if not axis[0] <= point <= axis[-1]:
         raise ValueError(f"{label}: {point:g} outside {axis[0]:g} to {axis[-1]:g}")
@@ -93,16 +105,20 @@ class Bank:
 
 
 class Core:
-    """Large-signal differential admittance of the core against peak differential amplitude."""
+    """Large-signal differential admittance and third-harmonic current of the core against peak differential amplitude."""
 
-    def __init__(self, amplitudes, conductances, capacitances):
+    def __init__(self, amplitudes, conductances, capacitances, harmonics=None):
         self.amplitudes = numpy.asarray(amplitudes, dtype=float)
         self.conductances = numpy.asarray(conductances, dtype=float)
         self.capacitances = numpy.asarray(capacitances, dtype=float)
-        if not (len(self.amplitudes) >= 2 and len(self.amplitudes) == len(self.conductances) == len(self.capacitances)):
-            raise ValueError("core: need at least two amplitudes with a conductance and a capacitance each")
-        if not numpy.all(numpy.isfinite(numpy.concatenate([self.amplitudes, self.conductances, self.capacitances]))):
+        self.harmonics = numpy.zeros(len(self.amplitudes)) if harmonics is None else numpy.asarray(harmonics, dtype=float)
+        if not (len(self.amplitudes) >= 2 and len(self.amplitudes) == len(self.conductances) == len(self.capacitances) == len(self.harmonics)):
+            raise ValueError("core: need at least two amplitudes with a conductance, a capacitance and a harmonic each")
+        values = numpy.concatenate([self.amplitudes, self.conductances, self.capacitances, self.harmonics])
+        if not numpy.all(numpy.isfinite(values)):
             raise ValueError("core: value is not finite")
+        if numpy.any(self.harmonics < 0):
+            raise ValueError("core: negative harmonic current")
         if numpy.any(numpy.diff(self.amplitudes) <= 0):
             raise ValueError("core: amplitudes do not increase")
 
@@ -119,6 +135,9 @@ class Core:
     def amplitude(self, conductance):
         # Find the amplitude at which the core's conductance takes this value
         return interpolate(self.conductances, self.amplitudes, conductance, "core conductance (S)")
+
+    def harmonic(self, amplitude):
+        return interpolate(self.amplitudes, self.harmonics, amplitude, "core amplitude (V)")
 
 
 class Tank:
@@ -176,25 +195,36 @@ class Tank:
     def capacitance(self, code, frequency, dither=0.0):
         return self.bank_capacitance(code, frequency, dither) + self.core_capacitance(code, frequency, dither) + self.fixed
 
+    def shift(self, frequency, amplitude):
+        if not self.core:
+            return 0.0, 0.0
+        return harmonic_shift(self.inductance, frequency, amplitude, self.core.harmonic(amplitude), self.loss)
+
+    def third_harmonic(self, code, frequency, dither=0.0):
+        # Third harmonic of the swing over its fundamental
+        return self.shift(frequency, self.amplitude(code, frequency, dither))[1] if self.core else 0.0
+
     def calibrate(self, code, frequency, amplitude=None):
         # Everything that the banks and the core do not hold at this code is the fixed part
-        core_c, core_g = 0.0, 0.0
+        core_c, core_g, shift = 0.0, 0.0, 0.0
         if self.core:
             if amplitude is None:
                 raise ValueError("a model with a core needs the calibration amplitude")
             core_c, core_g = self.core.capacitance(amplitude), self.core.conductance(amplitude)
-        total = tank_capacitance(self.inductance, frequency, self.loss)
+            shift = self.shift(frequency, amplitude)[0]
+        total = tank_capacitance(self.inductance, frequency / (1 + shift), self.loss)
         self.fixed = total - self.bank_capacitance(code, frequency) - core_c
         self.fixed_conductance = -core_g - self.bank_conductance(code, frequency) - self.coil_conductance(frequency)
         return self.fixed
 
     def frequency(self, code, guess=2.44e9, tolerance=1e-9, iterations=100, dither=0.0):
-        # Iterate, because the banks and the core's swing move with frequency
+        # Iterate, because the banks, the core's swing and its harmonic move with frequency
         if not 0 <= dither < 1:
             raise ValueError(f"dither fraction {dither:g} outside [0, 1)")
         frequency = guess
         for _ in range(iterations):
-            update = tank_frequency(self.inductance, self.capacitance(code, frequency, dither), self.loss)
+            shift = self.shift(frequency, self.amplitude(code, frequency, dither))[0] if self.core else 0.0
+            update = tank_frequency(self.inductance, self.capacitance(code, frequency, dither), self.loss) * (1 + shift)
             if abs(update - frequency) <= tolerance * frequency:
                 return update
             frequency = update

@@ -108,10 +108,11 @@ def test_describing_function_of_a_known_load():
     time = numpy.arange(0.0, 30 / frequency, 1e-12)
     omega = 2 * math.pi * frequency
     current = -2e-3 * amplitude * numpy.sin(omega * time) + 200e-15 * amplitude * omega * numpy.cos(omega * time)
-    conductance, capacitance = bench.describing_function(time, current, amplitude, frequency, 22 / frequency)
-    print(f"{conductance * 1e3:.4f} mS, {capacitance * 1e15:.3f} fF")
+    conductance, capacitance, third = bench.describing_function(time, current, amplitude, frequency, 22 / frequency)
+    print(f"{conductance * 1e3:.4f} mS, {capacitance * 1e15:.3f} fF, third harmonic {third * 1e6:.3f} uA")
     assert conductance == pytest.approx(-2e-3, rel=1e-3)
     assert capacitance == pytest.approx(200e-15, rel=1e-3)
+    assert third == pytest.approx(0.0, abs=1e-3 * 2e-3 * amplitude)
     with pytest.raises(ValueError):
         bench.describing_function(time, current, amplitude, frequency, 29.5 / frequency)
 
