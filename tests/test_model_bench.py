@@ -78,6 +78,74 @@ def test_oscillator_by_hand(tmp_path, frequency, amplitude):
     assert figures["common"] == pytest.approx(0.7, abs=2e-3)
 
 
+def test_third_harmonic_of_the_swing(tmp_path):
+    frequency = 2.3e9
+    time = numpy.arange(0.0, 20e-9, 5e-12)
+    omega = 2 * math.pi * frequency
+    tank = 1.2 * numpy.sin(omega * time + 0.3) + 0.036 * numpy.sin(3 * omega * time - 1.0) + 0.006 * numpy.sin(5 * omega * time)
+    table = {"time": time, "tank": tank, "common": 0.6 + 0.0 * time}
+    figures = bench.oscillator_figures(table, 12e-9, 20e-9)
+    print(f"third harmonic {100 * figures['third']:.4f} %")
+    assert figures["third"] == pytest.approx(0.03, rel=1e-2)
+
+
+def tone_table(frequency, tone, capacitance, conductance, stop=20e-9, step=5e-12, level=0.01):
+    # The tank's own current at 2f is a hundred times the tone's, as are the swing's harmonics
+    time = numpy.arange(0.0, stop + step / 2, step)
+    omega, tone_omega = 2 * math.pi * frequency, 2 * math.pi * tone
+    voltage = 0.6 + 0.005 * numpy.cos(2 * omega * time + 0.7) + level * numpy.sin(tone_omega * time)
+    current = (
+        conductance * level * numpy.sin(tone_omega * time)
+        + capacitance * tone_omega * level * numpy.cos(tone_omega * time)
+        + 80e-6 * numpy.cos(2 * omega * time + 1.6)
+        + 20e-6 * numpy.cos(4 * omega * time)
+        + 2e-6 * numpy.cos((4 * frequency - tone) * 2 * math.pi * time)
+    )
+    return {"time": time, "current": current, "common": voltage}
+
+
+def test_tone_gives_the_common_mode_load():
+    frequency = 2.19e9
+    tone = 2 * frequency + bench.TONE_OFFSET
+    table = tone_table(frequency, tone, 2.98e-12, 1.4e-3)
+    admittance, level = bench.tone_admittance(table, frequency, tone, 12e-9, 20e-9)
+    print(f"{admittance.imag / (2 * math.pi * tone) * 1e12:.5f} pF, {admittance.real * 1e3:.4f} mS, {level * 1e3:.4f} mV")
+    assert admittance.imag / (2 * math.pi * tone) == pytest.approx(2.98e-12, rel=1e-4)
+    assert admittance.real == pytest.approx(1.4e-3, rel=1e-3)
+    assert level == pytest.approx(0.01, rel=1e-6)
+
+    # A tone too close to 2f is not resolved
+    with pytest.raises(ValueError):
+        bench.tone_admittance(table, frequency, 2 * frequency + 0.5 / bench.MEASURE, 12e-9, 20e-9)
+
+
+def write_tone(path, table):
+    with open(path, "w") as handle:
+        handle.write("time current common\n")
+        for row in zip(table["time"], table["current"], table["common"]):
+            handle.write(" ".join(f"{value:.15e}" for value in row) + "\n")
+
+
+def test_tone_file_is_checked(tmp_path):
+    frequency = 2.4e9
+    tone = 2 * frequency + bench.TONE_OFFSET
+    path = tmp_path / "tone.txt"
+    write_tone(path, tone_table(frequency, tone, 2.2e-12, 1.5e-3))
+    capacitance, conductance = bench.read_tone(str(path), frequency, tone, 12e-9, 20e-9)
+    assert capacitance == pytest.approx(2.2e-12, rel=1e-4)
+    assert conductance == pytest.approx(1.5e-3, rel=1e-3)
+
+    # A short run, a weak tone and a negative capacitance all fail
+    for table in (
+        tone_table(frequency, tone, 2.2e-12, 1.5e-3, stop=15e-9),
+        tone_table(frequency, tone, 2.2e-12, 1.5e-3, level=0.005),
+        tone_table(frequency, tone, -1e-12, 1.5e-3),
+    ):
+        write_tone(path, table)
+        with pytest.raises(ValueError):
+            bench.read_tone(str(path), frequency, tone, 12e-9, 20e-9)
+
+
 def test_short_or_unnamed_sweep_fails(tmp_path):
     path = tmp_path / "sweep0.txt"
     sine_table(path, 2.1e9, 0.9, stop=15e-9)
@@ -127,12 +195,14 @@ def test_core_table_is_read(tmp_path):
         handle.write("time current0 current1\n")
         for moment in time:
             values = [amplitude * (-conductance * math.sin(omega * moment) + 220e-15 * omega * math.cos(omega * moment))
-                      for amplitude, conductance in zip(amplitudes, [3e-3, 1.5e-3])]
+                      + third * math.sin(3 * omega * moment + 0.4)
+                      for amplitude, conductance, third in zip(amplitudes, [3e-3, 1.5e-3], [0.2e-3, 1.0e-3])]
             handle.write(f"{moment:.15e} {values[0]:.15e} {values[1]:.15e}\n")
     core = bench.read_core(str(path), amplitudes, frequency, 22 / frequency)
     assert core.conductance(1.0) == pytest.approx(-2.25e-3, rel=1e-3)
     assert core.amplitude(-2.25e-3) == pytest.approx(1.0, rel=1e-3)
     assert core.capacitance(0.8) == pytest.approx(220e-15, rel=1e-3)
+    assert core.harmonic(1.0) == pytest.approx(0.6e-3, rel=1e-2)
 
 
 def test_amplitude_between_codes():

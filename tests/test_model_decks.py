@@ -46,3 +46,13 @@ def test_ac_runs_take_the_tank_level():
 def test_core_deck_takes_the_common_mode_capacitance():
     text = decks.core_deck("header.spice", "netlist.spice", [0.4, 0.5], 2.44e9, 30, 2e-12, 1.234e-12)
     assert text.count("0 1.234e-12\n") == 2 and " 2p" not in text
+
+
+def test_tone_deck_drives_the_swing_and_reads_the_tone():
+    text = decks.tone_deck("header.spice", "netlist.spice", "cell.spice", Code(8, 16, 128), 0.61, 1.19, 2.19e9, 4.63e9, 0.01, 20e-9, 5e-12)
+    assert "vswing_p outp 0 dc 0 sin(0.61 0.595 2.19e+09)" in text
+    assert "vswing_n outn 0 dc 0 sin(0.61 -0.595 2.19e+09)" in text
+    assert "vtone_p tank_p outp dc 0 sin(0 0.01 4.63e+09)" in text
+    tank = next(line for line in text.splitlines() if line.startswith("xtank "))
+    assert tank.split()[1:5] == ["vdd", "0", "tank_p", "tank_n"] and tank.endswith("dco_tank")
+    assert "tran 5e-12 2e-08 0 5e-12" in text and "wrdata tone.txt current common" in text

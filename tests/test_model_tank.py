@@ -5,7 +5,7 @@ import os
 
 import pytest
 
-from model.tank import Bank, Code, Core, Tank, read_coil, spice_number, tank_capacitance, tank_frequency
+from model.tank import Bank, Code, Core, Tank, harmonic_shift, read_coil, spice_number, tank_capacitance, tank_frequency
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CASES = os.path.join(ROOT, "tests", "cases")
@@ -121,6 +121,28 @@ def test_core_table():
         core.capacitance(1.3)
 
 
+def test_core_harmonic_table():
+    core = Core([0.8, 1.2], [-3e-3, -1e-3], [200e-15, 250e-15], [0.2e-3, 1.0e-3])
+    assert core.harmonic(1.0) == pytest.approx(0.6e-3, rel=1e-12)
+    assert Core([0.8, 1.2], [-3e-3, -1e-3], [200e-15, 250e-15]).harmonic(1.0) == 0.0
+    with pytest.raises(ValueError):
+        Core([0.8, 1.2], [-3e-3, -1e-3], [200e-15, 250e-15], [0.2e-3, -1e-6])
+    with pytest.raises(ValueError):
+        Core([0.8, 1.2], [-3e-3, -1e-3], [200e-15, 250e-15], [0.2e-3])
+
+
+def test_harmonic_shift_by_hand():
+    # 1 pF at 2.5 GHz shows 41.9 mS at 3f, so 1.5 mA gives 35.8 mV, 3.0 % of 1.2 V
+    frequency = 2.5e9
+    capacitance = tank_capacitance(4.0e-9, frequency)
+    shift, ratio = harmonic_shift(4.0e-9, frequency, 1.2, 1.5e-3)
+    susceptance = 8 / 3 * 2 * math.pi * frequency * capacitance
+    assert ratio == pytest.approx(1.5e-3 / susceptance / 1.2, rel=1e-12)
+    assert shift == pytest.approx(-4 / 3 * ratio**2, rel=1e-12)
+    assert 0.029 < ratio < 0.031
+    assert harmonic_shift(4.0e-9, frequency, 1.2, 0.0) == (0.0, 0.0)
+
+
 @pytest.mark.parametrize(
     "amplitudes, conductances",
     [([0.8, 1.0], [-2e-3, -3e-3]), ([1.0, 0.8], [-3e-3, -2e-3]), ([0.8], [-3e-3]), ([0.8, math.nan], [-3e-3, -2e-3])],
@@ -170,3 +192,29 @@ def test_core_capacitance_enters_the_frequency():
 def test_calibration_with_a_core_needs_the_swing():
     with pytest.raises(ValueError):
         lossy_tank().calibrate(Code(8, 16, 128), 2.44e9)
+
+
+def harmonic_tank(harmonics):
+    tank = lossy_tank()
+    core = tank.core
+    tank.core = Core(core.amplitudes, core.conductances, core.capacitances, harmonics)
+    return tank
+
+
+def test_third_harmonic_lowers_the_frequency():
+    plain, shifted = lossy_tank(), harmonic_tank([0.0, 1.0e-3, 3.0e-3])
+    code = Code(15, 31, 255)
+    for tank in (plain, shifted):
+        tank.calibrate(Code(8, 16, 128), 2.44e9, 1.0)
+        assert tank.frequency(Code(8, 16, 128)) == pytest.approx(2.44e9, rel=1e-9)
+
+    # Away from the calibration code only the change of the shift is left
+    frequency = shifted.frequency(code)
+    amplitude = shifted.amplitude(code, frequency)
+    linear = tank_frequency(4.0e-9, shifted.capacitance(code, frequency), 6.13)
+    shift = shifted.shift(frequency, amplitude)[0]
+    assert frequency == pytest.approx(linear * (1 + shift), rel=1e-8)
+    assert shift < shifted.shift(2.44e9, 1.0)[0] < 0
+    assert frequency < plain.frequency(code)
+    assert shifted.third_harmonic(code, frequency) == pytest.approx(math.sqrt(-0.75 * shift), rel=1e-9)
+    assert plain.shift(frequency, amplitude) == (0.0, 0.0)
