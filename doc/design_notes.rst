@@ -1304,6 +1304,137 @@ Planted fault for the model
    faults check itself gave no verdict, because its clean run of the whole
    specification was stopped before it ended.
 
+Dither and direct modulation
+----------------------------
+
+Nine tracks in the fine array
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The dither unit takes each side's former centre dummy (array rows 17 and 18,
+column 9), and its P and N units face each other across a VSS edge like every
+other bit's. A ninth metal2 track runs in every row and is tied to the VSS
+spine except in the two dither rows. At the old pitch of 0.46 um the ninth
+track sat next to the tank rails, added 8.5 fF of wiring to each tank node and
+lowered the all-ones code by 6 MHz at tt, which would have left about 0.5 MHz
+above 2.48 GHz at slow. The tracks now run at a 0.40 um pitch with 0.28 um via
+pads, so the top track ends where LINE[7] did, and each tank node gains 1 fF
+of wiring and the unit itself. The array is 60,025 um2 (196.0 x 306.25 um), and
+DITHER carries 184 fF with the line low and 81 fF high (capacitance-only
+extraction at tt and 100 MHz), 38.6 fF of it coupling to LINE[7]'s track.
+``signoff run signoff/fine_bank.toml`` passed on this drawing (steps 20.88 to
+38.97 kHz, loss 22.6 to 48.5 uS).
+
+DITHER settling
+~~~~~~~~~~~~~~~
+
+The settle bench now drives DITHER at 10 and 30 ns before bit 7 at 50 and 75
+ns, because 1 % of the dither unit's step is under 0.01 % of bit 7's, which
+bit 7's slow tail takes longer than 20 ns to reach. The demodulation fits each
+probe period by least squares, because the ripple of the former interpolation
+on a grid was larger than 1 % of one unit's step (about 0.23 aF). Bit 7 reads
+about 2.5 % higher with it (1.458 against 1.422 ns at tt).
+
+The row dither_settle is missed. DITHER's line settles with a time constant of
+0.13 ns at tt and 0.16 ns at slow, but the dither unit's capacitance takes
+0.89 ns at tt and 1.42 ns at slow, mostly after a rising line (t99 of 4.09 ns
+rising and 3.35 ns falling at tt). A rising line pushes the unit's gate node up
+and keeps the channel inverted until the 40 kohm bias recovers it, the effect
+of finding R9 that also slows bit 7's rise. The method itself reads about 0.35
+ns for an ideal step, because the line edge's charge spoils the first probe
+periods. Attempts, all from the settle bench (schematic of the driver, fine
+bank drawn and extracted):
+
+1. Bit 4's output stage on DITHER (1.9/0.75 um, then 7.5/3 um), twice bit 3's:
+   0.888 ns at tt and 1.422 ns at slow, line 0.132 and 0.162 ns. Bit 7's stage
+   instead gave nothing more (1.244 ns at tt on the schematic, as with bit 4's).
+2. The dither unit's bias cut from 40 to 10 kohm (L 9.5 um), to make its gate
+   node four times faster: 0.995 ns at tt on the schematic (1.244 ns before),
+   rise t99 4.09 ns and fall 4.58 ns, step within 0.3 % of a unit's.
+3. Most of the dither unit's shunt MIM returned to a complementary line
+   DITHER_BAR (5 x 3.85 um to DITHER_BAR and 5 x 0.95 um to VSS), so that each
+   edge puts back the charge that the channel takes and the gate node stays
+   put: 0.265 ns at tt and 0.283 ns at slow on the schematic, step within 1.2 %
+   of a unit's. In the extracted array, with the split shunt and DITHER_BAR
+   patched into the netlist by hand, it read 0.639 ns at tt, because DITHER
+   couples 38.5 fF to LINE[7]'s track and each DITHER edge kicks LINE[7] by
+   about 9 mV, whose 256 gate nodes then push current into the probe. It needs
+   the dither unit's shunt redrawn (about 0.64 um more height for the MIM
+   spacing), a DITHER_BAR route to the two centre units and DITHER shielded from
+   LINE[7] to well under 5 fF. It is not drawn, so it is not in the design.
+
+The bench reads the P side's current alone, so the slow common-mode currents of
+the gate nodes after each edge count partly as capacitance: doubling the probe
+to 50 mV halves the apparent shortfall at 3.5 ns. Read differentially,
+(i_p - i_n)/2, the unit of attempt 1 gives 0.80 ns at tt and 1.24 ns at slow
+in a deck of one unit, so the row is missed by the capacitance itself too.
+
+The mean frequency at FINE_FRAC 16 (row dither_mean) is what the slow rise
+could spoil, and it is met (see below).
+
+Carry step on transistors
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The carry bench steps FINE from 118 to 138 at 70 ns and back at 115 ns with
+100 ps edges into the boundary cells, so bits 2 to 7 change and bit 7 moves
+against the rest. The phase error is the offset between lines fitted to the
+tank's cycle count over 28 ns before the step and over 28 ns from 5 ns after
+the last line has crossed mid-swing, both carried to the mean of the lines'
+crossing times. The tank's frequency still drifts by about 1 kHz/ns 150 ns
+after the kick, which biases such fits. To check the method, a copy of the tt
+run carried a second, static tank at 118 beside the first, and the difference
+of the two tanks' cycle counts, free of the drift, gave -3.33 and -2.78
+degrees against -3.22 and -2.78 degrees from the single tank, so the bench
+keeps one tank (5.5 CPU-minutes at tt against 13 with two). The same check
+showed that the fitted frequency change of the single tank is not the step:
+631 kHz from the single tank against 466 kHz from the difference, so the bench
+prints no step. The lines do not switch together: at tt bits 5 and 6 cross at
+60.8 ns, bit 7 at 61.8 ns, and bits 2 and 3 only at 65.0 and 65.2 ns, 4 to 7
+ns late, because their drivers are the smallest.
+
+Dithered half step on transistors
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first dither deck ran three tanks side by side (FINE 128, FINE 129 and FINE
+128 with FINE_FRAC 16) instead of three windows of one tank in sequence,
+because the tank's drift after the kick, about 1 kHz/ns, would have moved each
+window by about 100 kHz against a step of 25 kHz. It read 0.08 of a step,
+because the dither starts only at about 85 ns, three REF cycles after the
+reset's release (the REF synchroniser and the fraction's crossing), and the
+window began at 45 ns. With a window of 95 to 195 ns and steps of up to 20 ps
+it read 0.520 of a step, but the static tanks' difference then wandered from
+19 to 7 kHz within the run and the two tanks at FINE 128 parted by up to 48
+kHz in 10 ns windows before the dither started, where steps of 10 ps held
+them within about 1 kHz. The deck now runs two tanks for 200 ns with steps of
+10 ps: a reference at FINE 128, and one driven by the logic at FINE_IN 129
+until 60 ns and then at FINE_IN 128 with FINE_FRAC 16. The step is the second
+tank's frequency over the reference's in 25 to 58 ns, and the dithered offset
+the same in 100 to 195 ns, each fitted from the reference's cycle count read
+at the other tank's crossings, so a drift common to both drops out.
+
+Logic of the dither and the deviation
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+FINE_FRAC crosses into the DIV16 domain through a held register and a toggle
+request with an acknowledgement back, so old and new bits never mix, and at a
+data edge the fraction follows FINE by about 3 DIV16 cycles. The deviation
+divider multiplies and divides over 113 bits, exact for every legal input:
+35 REF cycles from GAIN_LOCK to DEV_VALID at the estimate's channel, 107 after
+a channel count, which itself takes 1,037 cycles. A channel count outside 3040
+to 4800 (the estimator's plausibility rule at 2^10 cycles) raises DEV_ERROR.
+
+The datapath made the logic about seven times larger, 95,497 um2 of cells
+against 13,400, and the stock flow's detailed router did not close at a
+placement density of 0.6 (about 5,500 violations after three passes), so the
+core utilisation went from 35 to 30 % and the placement density to 0.45. The
+flow now takes about 32 minutes on two threads against 4.6. Its power from
+gate-level activity on the routed netlist at typical is 3.33 mW for an
+estimation at T = 4096 and 3.32 mW for 50 us of modulation at 1 Mb/s with the
+dither running, 1.84 mW of it in the clock tree and 1.44 mW inside the flops,
+which is why the two modes read alike. This is ten times the plan's 0.3 mW and
+stays open (pending row logic-power). Gating the clock of the divider's
+registers, idle but for about 100 REF cycles after each estimate, would remove
+most of it.
+
 Crossings of supply, temperature and process
 --------------------------------------------
 

@@ -412,3 +412,85 @@ findings.
      - medium
      - None yet. The coil's rails are the largest share, and narrowing them costs loop gain, so the margin is to be won back when the core and banks are drawn
      - Row band_high at every corner
+
+Review of the dither and direct modulation
+------------------------------------------
+
+The dither of the fine bank and the direct modulation from the estimate were
+reviewed as a plan before they were built (N1 to N5), and the review of the
+logic and the model that came with them added the repairs L1 to L8.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - N1
+     - An estimate made at 2.402 GHz and used at 2.480 GHz gives a deviation 10 % high, because the step scales with the cube of the frequency and the logic never sees the channel
+     - high
+     - The estimate keeps its centre count S = N_max + N_min. A changed channel word (MSB, LSB or FINE_IN) clears DEV_VALID, the logic counts once over 2^10 REF cycles and recomputes DEV_CODE with the cube of the count ratio, in one rounding
+     - Own row deviation_accuracy (model, every corner, at the estimate's channel and 80 MHz either side); logic bench cases for a channel change and for DEV_CODE against exact quotients with channel counts (row dev_code_exact)
+   * - N2
+     - An estimate with T = 4 and DELTA_N = 1 gives DEV_CODE 13 with no error
+     - high
+     - T is latched with DELTA_N, and below T = 2^14 no DEV_CODE is given and DEV_ERROR rises
+     - Logic bench cases at T = 4, 2^11, 2^13, 2^14 and 2^15 (rows logic_bench and dev_code_exact)
+   * - N3
+     - With DATA_EN held through an estimation the first symbols carry DEV_CODE 0 or a stale one, and a later change of DEVIATION is never picked up
+     - medium
+     - DEV_VALID rises when the divider finishes and falls at START, reset and any change of DEVIATION, which starts a new division. Modulation waits for DEV_VALID
+     - Logic bench cases: DATA_EN held through an estimation, DEVIATION changed during modulation, START during modulation (row logic_bench)
+   * - N4
+     - The new transistor rows would add about 445 CPU-minutes at the plan's rate
+     - medium
+     - The carry step runs about 160 ns at tt and slow only, and the dithered half step once at tt with two tanks side by side. Every new transient's CPU time is in the README
+     - CI's wall time and each bench's CPU time in the README; pending row ci-wall-time
+   * - N5
+     - DITHER drawn like LINE[0], a track in all 32 rows, carries about 0.6 pF, so with bit 0's driver it settles in about 4 ns against a DIV16 period of 6.5 ns
+     - medium
+     - The ninth track runs in every row but is tied to VSS except in the two dither rows, and DITHER has bit 4's output stage. The line settles with a time constant of 0.13 to 0.16 ns, but the dither unit's capacitance takes 0.89 ns at tt and 1.42 ns at slow, set by the unit's gate node after a rising line (R9)
+     - Own row dither_settle at every corner (pending, with its attempts in the design notes) and own row dither_mean, the mean frequency at FINE_FRAC 16 on transistors
+   * - L1
+     - The 22-bit plausibility comparators hang on the live count bus and toggle at the DIV16 rate through every mask
+     - medium
+     - The counts are judged once they are held, after the mask has closed
+     - Row logic_bench (the count range cases), and the logic's power from gate-level activity in the README
+   * - L2
+     - The REF to DIV16 crossings carry full false paths, which remove every bound
+     - medium
+     - Each crossing, the new ones of FINE_FRAC, DITHER_EN and the modulated fraction included, is bounded with ``set_max_delay -ignore_clock_latency`` and cut for hold only
+     - Rows flow_setup and flow_hold
+   * - L3
+     - N_max is captured on the REF edge that launches the counter clear, a hold race through asynchronous arcs that no timing check sees
+     - medium
+     - The clear leaves one REF cycle after N_max is taken
+     - Logic bench case that checks the order (row logic_bench)
+   * - L4
+     - The flow times ss_100C_1v60 and ff_n40C_1v95 only, while the cold library at 1.6 V is up to 24 % slower
+     - medium
+     - Every flow run also reports its slacks at ss_n40C_1v60
+     - The flow bench's log and the README's flow table
+   * - L5
+     - The reset test's sample after release with inputs at X is taken before REF has toggled, so the logic is still in reset
+     - medium
+     - The sample is taken after 20 REF cycles
+     - Row logic_reset
+   * - L6
+     - Neither model row sees an error of the model's fine step
+     - medium
+     - Two kicked transients at FINE 0 and 255 give the transistors' fine range at one coarse code
+     - Own row fine_range_agreement at every corner (at most 2 %)
+   * - L7
+     - The model's core deck holds the tank's common mode on a typed-in 2 pF, which moves the band-end error by about 0.1 %
+     - medium
+     - See the design notes (Common-mode load of the model's core)
+     - Row model_agreement at every corner
+   * - L8
+     - The planted fault lsb_switch_on_outp was caught only because the model's AC runs biased the tank at VDD/2 rather than at its own level
+     - medium
+     - The AC runs take the banks at the tank's mean level in the calibration transient (0.59 to 0.61 V). The fault is still caught at fast (0.640 % against 0.5 %), now because bit 4's switch conducts over the swing
+     - Planted fault lsb_switch_on_outp on row model_agreement
