@@ -33,11 +33,20 @@ MASK_CYCLES<15:0>   input      Mask length T in REF cycles, 1 to 32768
 DELTA_N<17:0>       output     Signed count difference N_max - N_min of the last estimation
 GAIN_LOCK           output     The last estimation completed with plausible counts
 EST_ERROR           output     The last estimation failed
+FINE_FRAC<4:0>      input      Fraction of a fine step in 1/32, dithered while DITHER_EN is high
+DITHER_EN           input      Runs the dither of the fine bank
+DATA_EN             input      Starts direct modulation once DEV_VALID is high
+TX_DATA             input      Data bit, sampled on REF: 1 raises the frequency by the deviation, 0 lowers it
+DEVIATION<9:0>      input      Peak deviation in kHz, 0 to 1023
+DEV_CODE<12:0>      output     Deviation in 1/32 fine steps at the current channel
+DEV_VALID           output     DEV_CODE holds for the current estimate, channel and DEVIATION
+DEV_ERROR           output     No usable estimate, a deviation out of range, or a code clamped at 0 or 255
 DIV16               output     Tank frequency divided by 16
 ==================  =========  ===============================================================
 
 Every code raises the frequency as it rises. The logic also brings out COUNT,
-OVERFLOW and CNT_MASK for test.
+OVERFLOW and CNT_MASK for test. It watches MSB and LSB as well as FINE_IN, so
+that it can tell when the channel has moved.
 
 Operation
 ---------
@@ -78,17 +87,18 @@ your radio's frequency loop or a count against REF, not from a fixed table.
 Keep FINE_IN near 128 when you choose MSB and LSB, so that the fine range is
 free on both sides for the deviation.
 
-Direct modulation
-~~~~~~~~~~~~~~~~~
+Stepping FINE_IN
+~~~~~~~~~~~~~~~~
 
-Once the channel is set, you modulate the carrier by stepping FINE_IN up and
-down from its centre code. FINE_IN passes through one boundary cell
-(sky130_fd_sc_hd__buf_1) a bit and a line driver inside the IP. The largest
-bit settles on the bank with a time constant of at most 1.8 ns, so a new
-symbol is within 1 % of its frequency step after 8.2 ns at most, well inside a
-1 Mb/s symbol. On the extracted array the 255 steps differ by about 4 % at
-typical (28.6 to 29.8 kHz), so the deviation is the mean step times the code
-offset to that accuracy.
+Once the channel is set, you can modulate the carrier yourself by stepping
+FINE_IN up and down from its centre code. FINE_IN passes through one boundary
+cell (sky130_fd_sc_hd__buf_1) a bit and a line driver inside the IP. The
+largest bit settles on the bank with a time constant of at most 1.8 ns, so a
+new symbol is within 1 % of its frequency step after 8.2 ns at most, well
+inside a 1 Mb/s symbol. On the extracted array the 255 steps differ by about 4
+% at typical (28.6 to 29.8 kHz), so the deviation is the mean step times the
+code offset to that accuracy. The IP can also do this for you from its own
+estimate (see Direct modulation below).
 
 Estimating the fine step
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -131,8 +141,8 @@ For example, the model at typical puts the estimation code (MSB 9, LSB 19) at
 40 MHz / (255 · 32768) = 28.26 kHz, against a true mean step of 28.35 kHz,
 and a deviation of 250 kHz needs 250 / 28.26 = 8.85 codes. You would send
 FINE_IN = 128 + 9 for a one and 128 - 9 for a zero, and the remaining 0.15
-code is the deviation error, unless a delta-sigma dither of the fine bank
-takes it up.
+code is the deviation error, unless the dither of the fine bank takes it up
+(see below).
 
 Flags and error cases
 ~~~~~~~~~~~~~~~~~~~~~
@@ -150,6 +160,67 @@ each, and wait for both flags to be low before you wait for the result. A
 START held high through reset starts nothing, and so does a START that stays
 high after an estimation. A rising edge of START during an estimation restarts
 it, and RST_N returns FINE to FINE_IN.
+
+Fractional fine steps
+~~~~~~~~~~~~~~~~~~~~~
+
+The fine bank holds one more unit a side, on its own line DITHER, which a
+5-bit first-order accumulator in the logic toggles at the DIV16 rate (about
+150 MHz). Set FINE_FRAC to the fraction in 1/32 of a step and raise
+DITHER_EN. The accumulator adds FINE_FRAC on every DIV16 edge and drives
+DITHER with its carry, so DITHER is high on exactly FINE_FRAC of every 32
+clocks and the integer code stays on FINE. FINE_FRAC and DITHER_EN may change
+at any time: the logic takes them into the DIV16 domain through a held
+register and a handshake, so old and new bits never mix. A constant fraction
+gives sidebands at multiples of f_DIV16/32 (4.7 MHz and up), at most
+DITHER_TONE below the carrier, and the shaped phase noise at 1 MHz is below
+DITHER_NOISE (model, every corner).
+
+DITHER_MEAN_PARAGRAPH
+
+Direct modulation
+~~~~~~~~~~~~~~~~~
+
+The IP can modulate from its own estimate. After an estimation with T of at
+least 2^14 ends in GAIN_LOCK, a divider computes
+
+   DEV_CODE = round(510 · DEVIATION · T / (40000 · DELTA_N))
+
+the deviation in 1/32 fine steps, and raises DEV_VALID 35 REF cycles later.
+With DATA_EN and DEV_VALID high, the code on each REF edge is FINE_IN · 32 +
+FINE_FRAC plus DEV_CODE when TX_DATA is 1 and minus DEV_CODE when it is 0.
+Its integer part drives FINE and its fraction the dither, which always runs
+in this mode. To send data:
+
+1. Set the channel (MSB, LSB, FINE_IN near 128) and DEVIATION (250 for a
+   BLE-type signal at 1 Mb/s).
+2. Run an estimation with T = 32768 and wait for GAIN_LOCK.
+3. Wait for DEV_VALID, then raise DATA_EN and clock TX_DATA on REF.
+
+DEV_VALID falls at START, at reset and at any change of DEVIATION, which
+starts a new division, and FINE returns to FINE_IN and FINE_FRAC until it
+rises again. A rising edge of START during modulation stops it, and the
+estimation runs as usual.
+
+The step grows with the cube of the frequency, so the estimate keeps its
+centre count, N_max + N_min. When MSB, LSB or FINE_IN differ from the word at
+which DEV_CODE was computed, DEV_VALID falls, the logic counts DIV16 over 2^10
+REF cycles at the new code (about 26 us) and scales DEV_CODE by the cube of
+the ratio of the two counts in one rounding, 107 REF cycles after the count.
+You need a new estimation only when the temperature or the supply has moved.
+
+DEV_ERROR rises when the last estimation failed or used T below 2^14, when
+DELTA_N is not positive, when DEV_CODE would pass 8191, when the channel count
+lies outside 3040 to 4800, or while a modulated code is clamped at 0 or at
+255 + 31/32. Keep FINE_IN within DEV_CODE/32 codes of either end to avoid the
+clamp. The true deviation at 250 and 500 kHz, from an estimate at T = 2^15 and
+at the estimate's channel or 80 MHz away, is within DEVIATION_ERROR of
+DEVIATION (model, every corner).
+
+At each data edge the integer code changes by up to 2 · DEV_CODE / 32, and
+when the channel sits at the 127 to 128 carry the bits switch at different
+times. The carry step from 118 to 138 and back costs at most CARRY_PHASE of
+phase against an ideal step (transistors, tt and slow).
 
 Electrical characteristics
 --------------------------
@@ -297,9 +368,6 @@ Limitations
   the divider are simulated from their schematics with estimated wire loads,
   so the band, start-up and power figures will move once they are drawn.
 - The phase noise is an estimate (see above).
-- The transient of FINE stepping across its carry (118 to 138) is not yet
-  characterised, so a glitch in frequency at the carry during modulation is
-  not bounded by any figure here.
 - At cold, about 0.2 % of parts can count 1 to 3 DIV16 edges in 40 ns with a
   stopped tank, from a screen of 3000 operating points of the divider. That is
   far below the count floor, so such an estimation still ends in EST_ERROR.

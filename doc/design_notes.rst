@@ -1369,7 +1369,8 @@ to 50 mV halves the apparent shortfall at 3.5 ns. Read differentially,
 in a deck of one unit, so the row is missed by the capacitance itself too.
 
 The mean frequency at FINE_FRAC 16 (row dither_mean) is what the slow rise
-could spoil, and it is met (see below).
+spoils, and it is missed too (see below). The dither unit now has the 10 kohm
+bias of attempt 2.
 
 Carry step on transistors
 ~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1410,6 +1411,30 @@ until 60 ns and then at FINE_IN 128 with FINE_FRAC 16. The step is the second
 tank's frequency over the reference's in 25 to 58 ns, and the dithered offset
 the same in 100 to 195 ns, each fitted from the reference's cycle count read
 at the other tank's crossings, so a drift common to both drops out.
+
+The row dither_mean is missed. Attempts, each a run of this deck at tt:
+
+1. The dither unit as first built, identical to the others with its 40 kohm
+   bias: 0.3167 of a step (step 25.98 kHz) on the drawn and extracted array,
+   0.4116 on the fine bank's schematic. A line edge moves the unit's gate node
+   through the gate capacitance, and the 40 kohm bias returns it with a time
+   constant of about 5 ns against a DITHER half period of 7 ns at FINE_FRAC 16.
+2. The dither unit's bias cut to 10 kohm (1.2 ns), drawn as four fingers of
+   3.32 um in place of six of 6.92 um (9.51 um extracted): 0.4596 on the
+   schematic and 0.3482 on the drawn and extracted array. The fine bank's own
+   configuration passes with it (steps 20.88 to 38.97 kHz, loss 22.6 to 48.5
+   uS), and it stays in the design. Six fingers of 2.17 um failed the kit's
+   poly resistor contact rules.
+3. DITHER_BAR, the split shunt of the settling attempts, on the schematic:
+   0.0956. It restores the gate node but leaves little of the unit's step to
+   dither.
+
+The drawn array loses a further 0.1 of a step against the schematic in both
+the first and the second attempt. DITHER couples 38.5 fF to LINE[7]'s track,
+so each DITHER edge kicks LINE[7] by about 9 mV and bit 7's 256 gate nodes
+follow it, and the whole line carries 184 fF in place of the estimated 5 fF.
+Shielding DITHER from LINE[7] is the next step, and it needs the array's
+tracks redrawn.
 
 Logic of the dither and the deviation
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

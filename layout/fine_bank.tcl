@@ -37,16 +37,18 @@ proc track_y {bit} {
 
 # Draw one unit: bit 0 to 7 wires it to that line, 8 to the ninth track (DITHER),
 # -1 makes it a dummy, -2 a dummy with no rail
-proc draw_unit {name bit} {
+proc draw_unit {name bit {finger 6.92} {fingers 6}} {
     load $name
     select top cell
     erase *
 
     # Draw the bias resistor in six fingers, both heads at the bottom
-    # The generator's l is one finger, and six of 6.92 um less five bends extract as 38.01 um.
+    # The generator's l is one finger. Six of 6.92 um less five bends extract as 38.01 um
+    # (40 kohm), four of 3.32 um less three as 9.51 um (10 kohm). The heads sit 0.83 um apart.
     box 0.4um 0.4um 0.4um 0.4um
     magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 ${name}_bias \
-        w 0.35 l 6.92 nx 6 snake 1 guard 0 ;# 40 kohm, 5 ns with the 120 fF gate node
+        w 0.35 l $finger nx $fingers snake 1 guard 0
+    set far_head [expr {0.575 + ($fingers - 1) * 0.83}]
 
     # Draw the gate device with its gate contact at the bottom only
     box 5.91um 3.26um 5.91um 3.26um
@@ -54,7 +56,7 @@ proc draw_unit {name bit} {
         w 4 l 2 nf 1 guard 0 topc 0 botc 1 ;# 8 um2, 63 fF inverted against 13 fF depleted
 
     # Contact the resistor heads
-    foreach x {0.575 4.725} {
+    foreach x [list 0.575 $far_head] {
         rect viali [expr {$x - 0.085}] 0.6 [expr {$x + 0.085}] 2.36
         rect metal1 [expr {$x - 0.175}] 0.45 [expr {$x + 0.175}] 2.51
     }
@@ -70,7 +72,7 @@ proc draw_unit {name bit} {
     rect metal1 8.32 0 8.63 3.8
 
     # Join gate contact, resistor head and the gate's via stack
-    rect metal1 4.45 1.0 7.75 1.4
+    rect metal1 [expr {min(4.45, $far_head - 0.175)}] 1.0 7.75 1.4
     rect metal1 7.25 1.0 7.75 3.54
     via via1 7.5 2.08 0.26 0.5 metal1 metal2
     rect metal2 7.25 1.9 7.75 2.75
@@ -216,9 +218,10 @@ proc port_label {text layer x1 y1 x2 y2} {
 
 # Draw the units
 for {set bit 0} {$bit < 8} {incr bit} {
-    draw_unit fine_unit_b$bit $bit
+    draw_unit fine_unit_b$bit $bit ;# 40 kohm, 5 ns with the 120 fF gate node
 }
-draw_unit fine_unit_dither $dither_line
+# The dither unit's bias is 10 kohm (1.2 ns), so that its gate node settles within a DIV16 period
+draw_unit fine_unit_dither $dither_line 3.32 4
 draw_unit fine_dummy -1
 draw_unit fine_dummy_edge -2
 

@@ -273,7 +273,7 @@ C {lab_pin.sym} 700 2340 0 1 {name=l174 lab=GATEN7[127:0]}
 C {lab_pin.sym} 700 2400 0 1 {name=l175 lab=VDD}
 C {lab_pin.sym} 680 2370 0 0 {name=l176 lab=VSS}
 
-T {dither unit, one a side, identical to the others, on its own line} 200 2480 0 0 0.2 0.2 {}
+T {dither unit, one a side, on its own line, as the others but for a bias of 10 kohm (1.2 ns), so that its gate node settles within a DIV16 period} 200 2480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 200 2520 0 0 {name=CSP_DITHER W=1 L=1 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 200 2490 0 1 {name=l177 lab=OUTP}
 C {lab_pin.sym} 200 2550 0 1 {name=l178 lab=GATEP_DITHER}
@@ -285,7 +285,7 @@ C {lab_pin.sym} 520 2490 0 1 {name=l181 lab=DITHER}
 C {lab_pin.sym} 480 2520 0 0 {name=l182 lab=GATEP_DITHER}
 C {lab_pin.sym} 520 2550 0 1 {name=l183 lab=DITHER}
 C {lab_pin.sym} 520 2520 0 1 {name=l184 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 700 2520 0 0 {name=RBP_DITHER W=0.35 L=38 mult=1 model=res_high_po spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 700 2520 0 0 {name=RBP_DITHER W=0.35 L=9.51 mult=1 model=res_high_po spiceprefix=X}
 C {lab_pin.sym} 700 2490 0 1 {name=l185 lab=GATEP_DITHER}
 C {lab_pin.sym} 700 2550 0 1 {name=l186 lab=VDD}
 C {lab_pin.sym} 680 2520 0 0 {name=l187 lab=VSS}
@@ -301,7 +301,7 @@ C {lab_pin.sym} 520 2640 0 1 {name=l192 lab=DITHER}
 C {lab_pin.sym} 480 2670 0 0 {name=l193 lab=GATEN_DITHER}
 C {lab_pin.sym} 520 2700 0 1 {name=l194 lab=DITHER}
 C {lab_pin.sym} 520 2670 0 1 {name=l195 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 700 2670 0 0 {name=RBN_DITHER W=0.35 L=38 mult=1 model=res_high_po spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 700 2670 0 0 {name=RBN_DITHER W=0.35 L=9.51 mult=1 model=res_high_po spiceprefix=X}
 C {lab_pin.sym} 700 2640 0 1 {name=l196 lab=GATEN_DITHER}
 C {lab_pin.sym} 700 2700 0 1 {name=l197 lab=VDD}
 C {lab_pin.sym} 680 2670 0 0 {name=l198 lab=VSS}
