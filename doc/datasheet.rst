@@ -10,8 +10,9 @@ and a TSPC divide-by-16 feed a 17-bit counter. The IP measures its own fine
 step with that counter, so that your modem can set the fine code for a given
 deviation without a loop.
 
-The IP runs from one 1.7 to 1.9 V supply over -10 to 85 C and draws about
-4.3 mW at typical while it oscillates and divides.
+The IP runs from one 1.7 to 1.9 V supply over -10 to 85 C. Its oscillator,
+buffer and divider draw about 4.3 mW at typical, and its logic about 3.3 mW
+more (OpenSTA on the routed logic with the activity of the logic bench).
 
 Ports
 -----
@@ -172,11 +173,17 @@ DITHER with its carry, so DITHER is high on exactly FINE_FRAC of every 32
 clocks and the integer code stays on FINE. FINE_FRAC and DITHER_EN may change
 at any time: the logic takes them into the DIV16 domain through a held
 register and a handshake, so old and new bits never mix. A constant fraction
-gives sidebands at multiples of f_DIV16/32 (4.7 MHz and up), at most
-DITHER_TONE below the carrier, and the shaped phase noise at 1 MHz is below
-DITHER_NOISE (model, every corner).
+gives sidebands at multiples of f_DIV16/32 (4.7 MHz and up), at most -72 dBc
+(FINE_FRAC 1 or 31), and under modulation at 1 Mb/s the dither's phase noise
+at 1 MHz is at most -156 dBc/Hz (model, every corner, from the accumulator's
+own sequence and the corner's fine step).
 
-DITHER_MEAN_PARAGRAPH
+Note that the fraction is not yet accurate on the drawn array. With FINE_FRAC
+16 the frequency moves by 0.35 of a fine step at typical, not 0.5 (transistors
+with the logic, fine bank extracted), because the dither unit does not follow
+DITHER fully within each DIV16 period. The error is about 0.15 of a step at
+FINE_FRAC 16, about 4 kHz at typical, and you must allow for it. The integer
+code on FINE is not affected.
 
 Direct modulation
 ~~~~~~~~~~~~~~~~~
@@ -212,15 +219,16 @@ You need a new estimation only when the temperature or the supply has moved.
 DEV_ERROR rises when the last estimation failed or used T below 2^14, when
 DELTA_N is not positive, when DEV_CODE would pass 8191, when the channel count
 lies outside 3040 to 4800, or while a modulated code is clamped at 0 or at
-255 + 31/32. Keep FINE_IN within DEV_CODE/32 codes of either end to avoid the
-clamp. The true deviation at 250 and 500 kHz, from an estimate at T = 2^15 and
-at the estimate's channel or 80 MHz away, is within DEVIATION_ERROR of
-DEVIATION (model, every corner).
+255 + 31/32. Keep FINE_IN at least DEV_CODE/32 codes away from 0 and 255 to
+avoid the clamp. The true deviation at 250 and 500 kHz, from an estimate at T = 2^15 and
+at the estimate's channel or 80 MHz away, is within 1.2 % of DEVIATION
+(model, every corner), with the fraction taken at its ideal value. The
+fraction's error on the drawn array (see above) adds up to about 4 kHz.
 
 At each data edge the integer code changes by up to 2 · DEV_CODE / 32, and
 when the channel sits at the 127 to 128 carry the bits switch at different
-times. The carry step from 118 to 138 and back costs at most CARRY_PHASE of
-phase against an ideal step (transistors, tt and slow).
+times. The carry step from 118 to 138 and back costs at most 4.0 degrees of
+phase against an ideal step (transistors, slow, fine bank extracted).
 
 Electrical characteristics
 --------------------------
@@ -368,6 +376,12 @@ Limitations
   the divider are simulated from their schematics with estimated wire loads,
   so the band, start-up and power figures will move once they are drawn.
 - The phase noise is an estimate (see above).
+- The logic draws about 3.3 mW at typical, 1.84 mW of it in the clock tree
+  and 1.44 mW inside the flops. About 450 of the flops belong to the deviation
+  divider, which is idle but for about 100 REF cycles after each estimate, and
+  their clock is not gated yet.
+- The dithered fraction is about 30 % short on the drawn array (see
+  Fractional fine steps), and DITHER's own settling row is not met.
 - At cold, about 0.2 % of parts can count 1 to 3 DIV16 edges in 40 ns with a
   stopped tank, from a screen of 3000 operating points of the divider. That is
   far below the count floor, so such an estimation still ends in EST_ERROR.

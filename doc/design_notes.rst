@@ -1194,9 +1194,44 @@ code's swing, and a fixed part. The swing is the one at which the core's
 large-signal conductance cancels the loss of the banks, the coil and the fixed
 part. The core's capacitance and conductance come from a run of dco_core
 alone, driven by a differential sine of 0.4 to 1.8 V peak at 2.44 GHz, with its
-common mode floating on 2 pF so that it settles where the core's currents
-balance. The fixed capacitance and conductance are calibrated from one kicked
-transient at MSB 8, LSB 16, FINE 128.
+common mode floating on the tank's common-mode capacitance so that it settles
+where the core's currents balance. The fixed capacitance and conductance are
+calibrated from one kicked transient at MSB 8, LSB 16, FINE 128.
+
+The common-mode capacitance is read while the tank swings: a transient of
+dco_tank alone is driven at the calibration code's frequency, swing and DC
+level, with a 10 mV common-mode tone 250 MHz above twice the frequency, and
+the admittance at the tone is fitted by least squares. It agrees with an AC
+run at the DC level within 0.3 % at every corner (2.56 pF at tt, 2.99 pF at
+slow and cold, 2.20 pF at fast), where a typed-in 2 pF stood before. The AC
+runs of the banks take the tank at its mean level in the calibration
+transient (0.586 to 0.609 V), not at VDD/2. With the measured capacitance
+alone, the model missed its row at cold (0.548 % against 0.5), and matching
+the core run's 2f common-mode ripple to the transient's gave no consistent
+capacitance (no positive value matched at fast, and the ripple's phase
+differed by about 20 degrees), so it was dropped. The third harmonic of the
+core's current lowers the frequency, because its reactive power in the tank
+must be balanced at the fundamental. The model takes the harmonic from the
+core run and lowers the frequency by (4/3)(V3/V1)^2, with V3 = I3/((8/3)ωC).
+At cold this is -0.01 % at the all-zero code and -0.27 % at the all-ones
+code, and it brings the worst agreement at cold to 0.394 %. Two more kicked
+transients at MSB 8, LSB 16 with FINE 0 and 255 give the transistors' fine
+range for the row fine_range_agreement (2.4 CPU-minutes at tt), and the tone
+deck takes about 0.9 CPU-minutes a corner.
+
+The dither's figures use a Python twin of the accumulator that a test holds
+bit for bit against an Icarus run of the RTL over 2,128 clocks (every
+fraction, enable toggles and resets). The tone is the largest sideband over
+every constant FINE_FRAC from 1 to 31, with the phase error 2π times the step
+times the running sum of DITHER less FINE_FRAC/32 over DIV16 periods. The
+noise is a Welch estimate (Hann, 2^16-point segments, 2.33 kHz bins) of 2^22
+DIV16 clocks under random data at 1 Mb/s (seed 1) with the corner's DEV_CODE,
+averaged over 0.95 to 1.05 MHz and taken at the worst FINE_FRAC, because the
+fraction pair under modulation decides where the shaped noise lies. The
+deviation figure runs 40 cases (250 and 500 kHz, at the estimate's channel and
+80 MHz either side, at every divider phase of N_max, N_min and M) through the
+integer DEV_CODE and the model's fine response, with the dither unit taken as
+bit 0's unit at its ideal mean.
 
 The transistors run at five other codes, listed below with their frequencies
 at tt. Each code starts from its own operating point with a 2 mA kick, and its

@@ -487,7 +487,7 @@ logic and the model that came with them added the repairs L1 to L8.
    * - L7
      - The model's core deck holds the tank's common mode on a typed-in 2 pF, which moves the band-end error by about 0.1 %
      - medium
-     - See the design notes (Common-mode load of the model's core)
+     - The core's common mode floats on the tank's common-mode capacitance read while the tank swings (2.20 to 2.99 pF), which agrees with an AC run within 0.3 %. With it alone the model missed at cold (0.548 %), so the model also takes the frequency shift of the core's third harmonic (design notes, Tank model)
      - Row model_agreement at every corner
    * - L8
      - The planted fault lsb_switch_on_outp was caught only because the model's AC runs biased the tank at VDD/2 rather than at its own level
