@@ -1397,6 +1397,9 @@ bank drawn and extracted):
    spacing), a DITHER_BAR route to the two centre units and DITHER shielded from
    LINE[7] to well under 5 fF. It is not drawn, so it is not in the design.
 
+The CI run of 9e04502, with attempt 2's bias drawn in the array, reads 1.08 ns
+at tt and slow and 0.99 ns at cold and fast, with the line at 0.13 to 0.17 ns.
+
 The bench reads the P side's current alone, so the slow common-mode currents of
 the gate nodes after each edge count partly as capacitance: doubling the probe
 to 50 mV halves the apparent shortfall at 3.5 ns. Read differentially,

@@ -16,13 +16,14 @@ without a loop.
    tank P/N --+-- msb_bank   MSB<3:0>  switched MIM pairs, plates biased from VMID
               +-- lsb_bank   LSB<4:0>  switched MIM pairs, plates biased from VMID
               +-- fine_bank  255 units a side: series MIM, own gate node with shunt MIM and bias
-              |       ^ lines
-              |   fine_driver <-- boundary buffers <-- FINE<7:0>
+              |       ^ lines, DITHER
+              |   fine_driver <-- boundary buffers <-- FINE<7:0>, DITHER (dither accumulator on DIV16)
               +-- dco_buffer (AC-coupled self-biased inverter a side)
                       |
                  tspc_div16 --> boundary buffer --DIV16--> counter (17 bit) <-- mask_gen <-- REF 40 MHz
                                                               |                   ^
                                                          estimator FSM -----------+--> FINE<7:0>, DELTA_N, GAIN_LOCK
+                                                         deviation divider, modulation --> DEV_CODE, DEV_VALID, DEV_ERROR
 ```
 
 ## Results
@@ -172,10 +173,10 @@ CI does not install).
 | `xschem/` | Leaf schematics: dco_core, msb_bank, lsb_bank, fine_bank, fine_driver, dco_buffer, tspc_div16 |
 | `layout/` | Magic Tcl script of the drawn fine bank array (`make layout` writes `build/layout/fine_bank.gds`) |
 | `spice/` | The assembly `dco` (core plus `dco_tank`), the lumped coil and the estimated wire loads |
-| `rtl/` | Logic in SystemVerilog: mask_gen, counter, estimator, the top dco_logic and the co-simulation top |
+| `rtl/` | Logic in SystemVerilog: mask_gen, counter, estimator, the dither accumulator and its crossing, the deviation divider, modulation, the top dco_logic and the co-simulation top |
 | `benches/` | ngspice testbenches and the logic testbench |
-| `measure/` | Post-processing of the benches (frequency, bank steps, counts, start-up, settling) |
-| `model/` | Python model of the tank, the banks, the count, the step estimate and the Leeson estimate, and the model bench |
+| `measure/` | Post-processing of the benches (frequency, bank steps, counts, start-up, settling, the carry step, the dithered half step, the flow's reports) |
+| `model/` | Python model of the tank, the banks, the count, the step estimate, the Leeson estimate, the dither and the deviation, and the model bench |
 | `flow/` | Settings, constraints and script of the logic's run through the stock OpenROAD flow |
 | `signoff/` | Sign-off configurations of the DCO and the drawn fine bank, the locked limits and the pending list |
 | `crossings/` | Configuration of the crossings run outside CI |
