@@ -1339,6 +1339,21 @@ Planted fault for the model
    faults check itself gave no verdict, because its clean run of the whole
    specification was stopped before it ended.
 
+Model bench stopped by a fraction without dither noise
+   In the CI run of 9e04502 the fault lsb_switch_on_outp gave freq_error_pct
+   0.757 % at tt, 0.974 % at slow and 1.124 % at cold, while at fast the model
+   bench exited 1 with "math domain error" and signoff read no value there.
+   Under the fault the fast corner's estimate gave DEV_CODE 368, which is 16
+   modulo 32, so FINE_FRAC plus and minus DEV_CODE hold the same fraction and
+   the accumulator's carries do not depend on the data: the phase error holds
+   lines at multiples of f_DIV16/32 only, and the noise over 0.95 to 1.05 MHz
+   was nil, whose logarithm failed. The bench now gives such a fraction minus
+   infinity and takes the worst over the others, and a test holds both cases.
+   ``signoff sim signoff/dco.toml model --corner fast`` on a copy with the
+   fault's patch then printed freq_error_pct 0.512 % (caught, against 0.5 %),
+   and the dither noise -339.9 dBc/Hz, the worst of 32 fractions that each
+   give the same fraction under this DEV_CODE.
+
 Dither and direct modulation
 ----------------------------
 

@@ -291,7 +291,10 @@ def dither_noise(step_hz, divided_hz, dev_code, centre):
     if not abs(total - phase.var()) <= 0.01 * phase.var():
         raise BenchError(f"Welch estimate holds {total:.4g} rad^2 against a phase variance of {phase.var():.4g}")
     inside = (frequency >= DITHER_BAND[0]) & (frequency <= DITHER_BAND[1])
-    return 10 * math.log10(numpy.mean(density[inside]) / 2), inside.sum(), frequency[1], segments
+
+    # Both codes that the data toggles between can be whole fine codes, so the dither adds nothing
+    level = numpy.mean(density[inside]) / 2
+    return (10 * math.log10(level) if level > 0 else -math.inf), inside.sum(), frequency[1], segments
 
 
 def dither_figures(step_hz, divided_hz, dev_code, fine):

@@ -285,3 +285,17 @@ def test_dither_noise_grows_with_the_step():
     large = bench.dither_figures(40e3, 2.44e9 / 16, 283, 128)
     for name in ("dither_noise_dbc", "dither_tone_dbc", "dither_white_dbc"):
         assert large[name] - small[name] == pytest.approx(20 * math.log10(2), abs=0.01)
+
+
+def test_whole_codes_give_no_dither_noise():
+    # DEV_CODE 32 from a whole code toggles between whole codes, so the dither never fires
+    noise, bins, resolution, segments = bench.dither_noise(28e3, 2.44e9 / 16, 32, 128 * 32)
+    assert noise == -math.inf
+    assert bins > 0
+
+
+def test_dither_figures_skip_a_fraction_without_noise():
+    # Of the 32 fractions one gives whole codes; the worst of the others is still a number
+    figures = bench.dither_figures(28e3, 2.44e9 / 16, 32, 128)
+    assert math.isfinite(figures["dither_noise_dbc"])
+    assert figures["dither_noise_dbc"] < figures["dither_white_dbc"]
