@@ -1351,8 +1351,9 @@ Model bench stopped by a fraction without dither noise
    infinity and takes the worst over the others, and a test holds both cases.
    ``signoff sim signoff/dco.toml model --corner fast`` on a copy with the
    fault's patch then printed freq_error_pct 0.512 % (caught, against 0.5 %),
-   and the dither noise -339.9 dBc/Hz, the worst of 32 fractions that each
-   give the same fraction under this DEV_CODE.
+   and the dither noise -339.9 dBc/Hz: with this DEV_CODE every FINE_FRAC
+   keeps one fraction under both data states, so that figure is rounding
+   residue.
 
 Dither and direct modulation
 ----------------------------
