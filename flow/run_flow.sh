@@ -17,10 +17,12 @@ drc_deck="$work/sky130hd_one_thread.lydrc"
 sed 's/^threads([0-9]*)/threads(1)/' "$FLOW_HOME/platforms/sky130hd/drc/sky130hd.lydrc" > "$drc_deck"
 grep -q '^threads(1)$' "$drc_deck" || { echo "flow: the DRC deck sets no thread count to replace"; exit 1; }
 
-# Run one make target of the flow with at most two threads, since CI runs it beside the ngspice benches
+# Run one make target of the flow with four threads
+# Its detailed routing took 21 of its 35 minutes on two threads, and in CI the
+# flow is submitted about 20 minutes in, beside the ngspice runs.
 flow_make() {
     make -C "$FLOW_HOME" DESIGN_CONFIG="$PWD/flow/config.mk" WORK_HOME="$work" \
-        FLOW_VARIANT=dco NUM_CORES=2 KLAYOUT_DRC_FILE="$drc_deck" "$1" > "$work/$1.log" 2>&1 \
+        FLOW_VARIANT=dco NUM_CORES=4 KLAYOUT_DRC_FILE="$drc_deck" "$1" > "$work/$1.log" 2>&1 \
         || { tail -n 40 "$work/$1.log"; echo "flow: make $1 failed, see build/flow/$1.log"; return 1; }
 }
 
