@@ -10,8 +10,9 @@ ven en_src 0 {vdd}
 ren en_src en 50
 
 * Two oscillators side by side, MSB = 8, LSB = 16: a reference at FINE 128, and one
-* whose FINE and DITHER come from the logic, at FINE_IN 129 until 60 ns and then at
-* FINE_IN 128 with FINE_FRAC 16 dithered. Side by side, the slow drift after the
+* whose FINE and DITHER come from the logic, at FINE_IN 129 until 60 ns, at FINE_IN
+* 128 until 85 ns, which gives the two tanks' own offset, and then with FINE_FRAC 16
+* dithered. Side by side, the slow drift after the
 * kick and the integrator's frequency warping are common to both, where windows
 * of one tank in sequence would see about 100 kHz of drift against a 25 kHz step.
 ibias_reference ibias_reference 0 25u
@@ -27,6 +28,7 @@ cpa_reference_n outn_reference 0 30f
 cpa_dithered_p outp_dithered 0 30f
 cpa_dithered_n outn_dithered 0 30f
 xload_reference div_reference 0 0 vdd vdd load_reference sky130_fd_sc_hd__buf_1
+xload_dithered div16 0 0 vdd vdd load_dithered sky130_fd_sc_hd__buf_1
 ikick_reference outn_reference outp_reference pulse(0 2m 0 20p 20p 100p 1)
 ikick_dithered outn_dithered outp_dithered pulse(0 2m 0 20p 20p 100p 1)
 
@@ -38,9 +40,9 @@ vrst rst_src 0 pwl(0 {vdd} 0.2n {vdd} 0.3n 0 1n 0 1.1n {vdd})
 rrst rst_src rst_pin 50
 xrst_in rst_pin 0 0 vdd_logic vdd_logic rst_cell sky130_fd_sc_hd__buf_1
 
-* FINE_IN bit 0 falls and DITHER_EN rises at 60 ns
+* FINE_IN bit 0 falls at 60 ns, and DITHER_EN rises at 85 ns
 vfine_in0 fine_in0_src 0 pwl(0 {vdd} 60n {vdd} 60.1n 0)
-vdither_en dither_en_src 0 pwl(0 0 60n 0 60.1n {vdd})
+vdither_en dither_en_src 0 pwl(0 0 85n 0 85.1n {vdd})
 
 * analog to logic, threshold at mid supply
 a_in [ref_cell rst_cell div16 vdd_logic 0 fine_in0_src dither_en_src]

@@ -400,6 +400,7 @@ module tb_dco_logic;
     int held_min;
     int held_channel;
     bit held_scaled;
+    real held_centre;
 
     // Compare DEV_CODE with the exact quotient
     int dev_code_errors = 0;
@@ -411,6 +412,22 @@ module tb_dco_logic;
         if (dev_valid !== 1'b1 || dev_code !== want[12:0] || want > 8191) begin
             dev_code_errors++;
             check(0, $sformatf("%s: DEV_CODE %0d (DEV_VALID %b), exact quotient %0d", where, dev_code, dev_valid, want));
+        end
+
+        // Check a scaled code against the DIV16 periods driven here, apart from the counts
+        // The step goes as the cube of the frequency, so the code goes as the inverse cube.
+        // A channel count of about 1,040 leaves 0.3 % of quantisation in the cube.
+        if (held_scaled) begin
+            real physical;
+            real apart;
+            physical = 510.0 * deviation * held_length / (40000.0 * (held_max - held_min))
+                       * (held_centre * low_period) ** 3;
+            apart = dev_code - physical;
+            $display("  %s: %.2f from the DIV16 periods", where, physical);
+            if (apart > 1.0 + 0.01 * physical || apart < -1.0 - 0.01 * physical) begin
+                dev_code_errors++;
+                check(0, $sformatf("%s: DEV_CODE %0d against %.2f from the DIV16 periods", where, dev_code, physical));
+            end
         end
     endtask
 
@@ -437,6 +454,7 @@ module tb_dco_logic;
             held_max = samples[0];
             held_min = samples[1];
             held_scaled = 0;
+            held_centre = 0.5 / period_max + 0.5 / period_min;
             $display("  T %0d: N_max %0d, N_min %0d, DELTA_N %0d, GAIN_LOCK %b", length, held_max, held_min,
                      $signed(delta_n), gain_lock);
         end
@@ -1015,6 +1033,7 @@ module tb_dco_logic;
             held_max = samples[0];
             held_min = samples[1];
             held_scaled = 0;
+            held_centre = 0.5 / high_period + 0.5 / low_period;
         end
         check_code("after the estimate");
         repeat (2) @(negedge ref_clock);
