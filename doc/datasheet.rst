@@ -12,7 +12,9 @@ deviation without a loop.
 
 The IP runs from one 1.7 to 1.9 V supply over -10 to 85 C. Its oscillator,
 buffer and divider draw about 4.3 mW at typical, and its logic about 3.3 mW
-more (OpenSTA on the routed logic with the activity of the logic bench).
+more (OpenSTA on the routed logic, with the switching activity of a
+gate-level run of the routed netlist through an estimation and through
+modulation, in the flow bench).
 
 Ports
 -----
@@ -160,7 +162,9 @@ cycles after START rises. Hold START high and low for at least 2 REF cycles
 each, and wait for both flags to be low before you wait for the result. A
 START held high through reset starts nothing, and so does a START that stays
 high after an estimation. A rising edge of START during an estimation restarts
-it, and RST_N returns FINE to FINE_IN.
+it, and RST_N returns FINE to FINE_IN. Drive START, DITHER_EN and DATA_EN to
+a known level before RST_N rises, because the outputs are only known after
+reset when these inputs are.
 
 Fractional fine steps
 ~~~~~~~~~~~~~~~~~~~~~
@@ -215,6 +219,10 @@ which DEV_CODE was computed, DEV_VALID falls, the logic counts DIV16 over 2^10
 REF cycles at the new code (about 26 us) and scales DEV_CODE by the cube of
 the ratio of the two counts in one rounding, 107 REF cycles after the count.
 You need a new estimation only when the temperature or the supply has moved.
+
+DEV_CODE keeps its last value while DEV_VALID is low, so read it only while
+DEV_VALID is high. After reset DEV_VALID and DEV_ERROR are both low until an
+estimation ends.
 
 DEV_ERROR rises when the last estimation failed or used T below 2^14, when
 DELTA_N is not positive, when DEV_CODE would pass 8191, when the channel count

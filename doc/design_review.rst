@@ -452,7 +452,7 @@ logic and the model that came with them added the repairs L1 to L8.
    * - N5
      - DITHER drawn like LINE[0], a track in all 32 rows, carries about 0.6 pF, so with bit 0's driver it settles in about 4 ns against a DIV16 period of 6.5 ns
      - medium
-     - The ninth track runs in every row but is tied to VSS except in the two dither rows, and DITHER has bit 4's output stage. The line settles with a time constant of 0.13 to 0.16 ns, but the dither unit's capacitance takes 0.89 ns at tt and 1.42 ns at slow, set by the unit's gate node after a rising line (R9)
+     - The ninth track runs in every row but is tied to VSS except in the two dither rows, and DITHER has bit 4's output stage. The line settles with a time constant of 0.13 to 0.16 ns, but the dither unit's capacitance takes 0.99 to 1.08 ns over the corners with its 10 kohm bias (CI run of 9e04502), set by the unit's gate node after a rising line (R9)
      - Own row dither_settle at every corner (pending, with its attempts in the design notes) and own row dither_mean, the mean frequency at FINE_FRAC 16 on transistors
    * - L1
      - The 22-bit plausibility comparators hang on the live count bus and toggle at the DIV16 rate through every mask
@@ -473,7 +473,7 @@ logic and the model that came with them added the repairs L1 to L8.
      - The flow times ss_100C_1v60 and ff_n40C_1v95 only, while the cold library at 1.6 V is up to 24 % slower
      - medium
      - Every flow run also reports its slacks at ss_n40C_1v60
-     - The flow bench's log and the README's flow table
+     - The flow bench's log, and the rows of setup and hold slack, which take the worst of the three corners
    * - L5
      - The reset test's sample after release with inputs at X is taken before REF has toggled, so the logic is still in reset
      - medium
