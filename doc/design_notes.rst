@@ -1442,9 +1442,13 @@ degrees against -3.22 and -2.78 degrees from the single tank, so the bench
 keeps one tank (5.5 CPU-minutes at tt against 13 with two). The same check
 showed that the fitted frequency change of the single tank is not the step:
 631 kHz from the single tank against 466 kHz from the difference, so the bench
-prints no step. The lines do not switch together: at tt bits 5 and 6 cross at
-60.8 ns, bit 7 at 61.8 ns, and bits 2 and 3 only at 65.0 and 65.2 ns, 4 to 7
-ns late, because their drivers are the smallest.
+prints no step. The lines do not switch together: in an earlier run of the
+deck at tt, which stepped at 60 ns, bits 5 and 6 crossed 0.8 ns after the
+input edge, bit 7 after 1.8 ns, and bits 2 and 3 only after 5.0 and 5.2 ns,
+because their drivers are the smallest. The ideal step is placed at the plain
+mean of the six crossings. Weighting each crossing by its line's signed code
+change would move it by up to about 2 ns, about 0.4 degrees, and was not
+tried.
 
 Dithered half step on transistors
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
