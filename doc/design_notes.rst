@@ -1447,8 +1447,7 @@ deck at tt, which stepped at 60 ns, bits 5 and 6 crossed 0.8 ns after the
 input edge, bit 7 after 1.8 ns, and bits 2 and 3 only after 5.0 and 5.2 ns,
 because their drivers are the smallest. The ideal step is placed at the plain
 mean of the six crossings. Weighting each crossing by its line's signed code
-change would move it by up to about 2 ns, about 0.4 degrees, and was not
-tried.
+change was not tried.
 
 Dithered half step on transistors
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
