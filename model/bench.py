@@ -54,6 +54,9 @@ CHANNEL_OFFSETS = [0.0, -80e6, 80e6]
 DITHER_CLOCKS = 2**22
 DITHER_SEGMENT = 2**16
 DITHER_BAND = (0.95e6, 1.05e6)
+
+# Offsets printed beside the row's, since random data at 1 Mb/s has a null at 1 MHz
+DITHER_SIDE_BANDS = {"500k": (0.45e6, 0.55e6), "1500k": (1.45e6, 1.55e6)}
 DITHER_DEVIATION_KHZ = 250
 DATA_RATE = 1e6
 DATA_SEED = 1
@@ -280,7 +283,14 @@ def fine_range_error(model, transistors):
     return 100 * abs(model - transistors) / abs(transistors)
 
 
-def dither_noise(step_hz, divided_hz, dev_code, centre):
+def band_level(frequency, density, band):
+    # Take L(f) as the mean one-sided density over the band, halved
+    inside = (frequency >= band[0]) & (frequency <= band[1])
+    level = numpy.mean(density[inside]) / 2
+    return (10 * math.log10(level) if level > 0 else -math.inf), inside.sum()
+
+
+def dither_noise(step_hz, divided_hz, dev_code, centre, band=DITHER_BAND):
     # Take L(f) over the band from the phase at the DIV16 edges under random data
     fractions = dither.modulated_fractions(divided_hz, DITHER_CLOCKS, dev_code, centre, DATA_RATE, count.REF_HZ, DATA_SEED)
     phase = dither.phase_error(step_hz, 1 / divided_hz, fractions)
@@ -290,11 +300,11 @@ def dither_noise(step_hz, divided_hz, dev_code, centre):
     total = numpy.sum(density) * frequency[1]
     if not abs(total - phase.var()) <= 0.01 * phase.var():
         raise BenchError(f"Welch estimate holds {total:.4g} rad^2 against a phase variance of {phase.var():.4g}")
-    inside = (frequency >= DITHER_BAND[0]) & (frequency <= DITHER_BAND[1])
 
     # Both codes that the data toggles between can be whole fine codes, so the dither adds nothing
-    level = numpy.mean(density[inside]) / 2
-    return (10 * math.log10(level) if level > 0 else -math.inf), inside.sum(), frequency[1], segments
+    sides = {name: band_level(frequency, density, side)[0] for name, side in DITHER_SIDE_BANDS.items()}
+    level, bins = band_level(frequency, density, band)
+    return level, bins, frequency[1], segments, sides
 
 
 def dither_figures(step_hz, divided_hz, dev_code, fine):
@@ -314,9 +324,11 @@ def dither_figures(step_hz, divided_hz, dev_code, fine):
 
     # Run the modulation at every FINE_FRAC
     noises = []
+    side_worst = {name: -math.inf for name in DITHER_SIDE_BANDS}
     for fine_fraction in range(dither.STATES):
-        noise, bins, resolution, segments = dither_noise(step_hz, divided_hz, dev_code, fine * dither.STATES + fine_fraction)
+        noise, bins, resolution, segments, sides = dither_noise(step_hz, divided_hz, dev_code, fine * dither.STATES + fine_fraction)
         noises.append((noise, fine_fraction))
+        side_worst = {name: max(side_worst[name], sides[name]) for name in sides}
     noise, worst = max(noises)
     white = dither.white_bound_dbc(step_hz, divided_hz)
     say(
@@ -324,7 +336,15 @@ def dither_figures(step_hz, divided_hz, dev_code, fine):
         f"({bins} bins of {resolution / 1e3:.2f} kHz, {segments} Hann segments), "
         f"white-quantiser level {white:.1f} dBc/Hz, DEV_CODE {dev_code}"
     )
-    return {"dither_noise_dbc": noise, "dither_tone_dbc": level, "dither_white_dbc": white, "dither_dev_code": dev_code}
+    say(f"dither noise over FINE_FRAC at most {side_worst['500k']:.1f} dBc/Hz at 0.5 MHz and {side_worst['1500k']:.1f} at 1.5 MHz")
+    return {
+        "dither_noise_dbc": noise,
+        "dither_noise_500k_dbc": side_worst["500k"],
+        "dither_noise_1500k_dbc": side_worst["1500k"],
+        "dither_tone_dbc": level,
+        "dither_white_dbc": white,
+        "dither_dev_code": dev_code,
+    }
 
 
 def cpu_seconds():

@@ -289,9 +289,10 @@ def test_dither_noise_grows_with_the_step():
 
 def test_whole_codes_give_no_dither_noise():
     # DEV_CODE 32 from a whole code toggles between whole codes, so the dither never fires
-    noise, bins, resolution, segments = bench.dither_noise(28e3, 2.44e9 / 16, 32, 128 * 32)
+    noise, bins, resolution, segments, sides = bench.dither_noise(28e3, 2.44e9 / 16, 32, 128 * 32)
     assert noise == -math.inf
     assert bins > 0
+    assert set(sides.values()) == {-math.inf}
 
 
 def test_dither_figures_skip_a_fraction_without_noise():
