@@ -10,11 +10,11 @@ ven en_src 0 {vdd}
 ren en_src en 50
 
 * Two oscillators side by side, MSB = 8, LSB = 16: a reference at FINE 128, and one
-* whose FINE and DITHER come from the logic, at FINE_IN 129 until 60 ns, at FINE_IN
-* 128 until 85 ns, which gives the two tanks' own offset, and then with FINE_FRAC 16
-* dithered. Side by side, the slow drift after the
-* kick and the integrator's frequency warping are common to both, where windows
-* of one tank in sequence would see about 100 kHz of drift against a 25 kHz step.
+* whose FINE and DITHER come from the logic, at FINE_IN 129 until 60 ns, then at
+* FINE_IN 128, which gives the two tanks' own offset, and with FINE_FRAC 16 dithered
+* from about 125 ns. Side by side, the slow drift after the kick and the
+* integrator's frequency warping are common to both, where windows of one tank in
+* sequence would see about 100 kHz of drift against a 25 kHz step.
 ibias_reference ibias_reference 0 25u
 ibias_dithered ibias_dithered 0 25u
 xreference vdd 0 en ibias_reference outp_reference outn_reference vdd 0 0 0 vdd 0 0 0 0
@@ -22,7 +22,7 @@ xreference vdd 0 en ibias_reference outp_reference outn_reference vdd 0 0 0 vdd 
 xdithered vdd 0 en ibias_dithered outp_dithered outn_dithered vdd 0 0 0 vdd 0 0 0 0
 + fine7_a fine6_a fine5_a fine4_a fine3_a fine2_a fine1_a fine0_a dither_a div16 dco
 
-* PA driver and counter input as loads, and the kicks
+* PA driver and counter input as loads, alike on both tanks, and the kicks
 cpa_reference_p outp_reference 0 30f
 cpa_reference_n outn_reference 0 30f
 cpa_dithered_p outp_dithered 0 30f
@@ -71,7 +71,7 @@ a_fine [d_fine7 d_fine6 d_fine5 d_fine4 d_fine3 d_fine2 d_fine1 d_fine0 d_dither
 * Steps of 20 ps let the two tanks' readings part by up to 10 kHz within a run,
 * so the steps stay at 10 ps, where they agree within about 1 kHz.
 set xtrtol=7
-tran 10p 200n 0 10p
+tran 10p 230n 0 10p
 let reference = v(outp_reference) - v(outn_reference)
 let dithered = v(outp_dithered) - v(outn_dithered)
 let dither = v(dither_a)

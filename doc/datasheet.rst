@@ -182,12 +182,12 @@ gives sidebands at multiples of f_DIV16/32 (4.7 MHz and up), at most -72 dBc
 at 1 MHz is at most -156 dBc/Hz (model, every corner, from the accumulator's
 own sequence and the corner's fine step).
 
-Note that the fraction is not yet accurate on the drawn array. With FINE_FRAC
-16 the frequency moves by 0.35 of a fine step at typical, not 0.5 (transistors
-with the logic, fine bank extracted), because the dither unit does not follow
-DITHER fully within each DIV16 period. The error is about 0.15 of a step at
-FINE_FRAC 16, about 4 kHz at typical, and you must allow for it. The integer
-code on FINE is not affected.
+With FINE_FRAC 16 the frequency moves by 0.536 of a fine step at typical
+(transistors with the logic in co-simulation, fine bank extracted, run of the
+dither bench at tt on the commit that measured it), against 0.5. The integer
+code on FINE is not affected. Note that DITHER's own settling is slower than
+its row asks (about 1 ns against 0.5 ns), which still leaves the unit settled
+well within a DIV16 period of about 6.5 ns.
 
 Direct modulation
 ~~~~~~~~~~~~~~~~~
@@ -231,7 +231,8 @@ lies outside 3040 to 4800, or while a modulated code is clamped at 0 or at
 avoid the clamp. The true deviation at 250 and 500 kHz, from an estimate at T = 2^15 and
 at the estimate's channel or 80 MHz away, is within 1.2 % of DEVIATION
 (model, every corner), with the fraction taken at its ideal value. The
-fraction's error on the drawn array (see above) adds up to about 4 kHz.
+dithered half step on transistors (see above) was 0.036 of a step above its
+ideal value, about 1 kHz at typical.
 
 At each data edge the integer code changes by up to 2 · DEV_CODE / 32, and
 when the channel sits at the 127 to 128 carry the bits switch at different
@@ -388,8 +389,7 @@ Limitations
   and 1.44 mW inside the flops. About 450 of the flops belong to the deviation
   divider, which is idle but for about 100 REF cycles after each estimate, and
   their clock is not gated yet.
-- The dithered fraction is about 30 % short on the drawn array (see
-  Fractional fine steps), and DITHER's own settling row is not met.
+- DITHER's own settling row is not met (see Fractional fine steps).
 - At cold, about 0.2 % of parts can count 1 to 3 DIV16 edges in 40 ns with a
   stopped tank, from a screen of 3000 operating points of the divider. That is
   far below the count floor, so such an estimation still ends in EST_ERROR.

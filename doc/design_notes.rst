@@ -1469,7 +1469,8 @@ tank's frequency over the reference's in 25 to 58 ns, and the dithered offset
 the same in 100 to 195 ns, each fitted from the reference's cycle count read
 at the other tank's crossings, so a drift common to both drops out.
 
-The row dither_mean is missed. Attempts, each a run of this deck at tt:
+The row dither_mean was missed in the first three attempts below, each a
+run of this deck at tt:
 
 1. The dither unit as first built, identical to the others with its 40 kohm
    bias: 0.3167 of a step (step 25.98 kHz) on the drawn and extracted array,
@@ -1490,8 +1491,24 @@ The drawn array loses a further 0.1 of a step against the schematic in both
 the first and the second attempt. DITHER couples 38.5 fF to LINE[7]'s track,
 so each DITHER edge kicks LINE[7] by about 9 mV and bit 7's 256 gate nodes
 follow it, and the whole line carries 184 fF in place of the estimated 5 fF.
-Shielding DITHER from LINE[7] is the next step, and it needs the array's
-tracks redrawn.
+Shielding DITHER from LINE[7] was to be the next step.
+
+The three attempts were misread, not missed. The reference tank's DIV16
+drove a standard-cell buffer while the logic's tank drove only the bridge
+into the co-simulation, so the two tanks stood apart by a constant offset c
+and the deck read (c + s/2)/(c + s) for a step s. The deck now loads both
+tanks alike, holds DITHER_EN low until 85 ns so that the logic's tank sits at
+FINE_IN 128 without dither from 64 to 120 ns, and subtracts that window's
+offset from the step (25 to 58 ns) and from the dithered reading (130 to
+225 ns, after the first DITHER edge at 126.6 ns). The run is 230 ns in place
+of 200. ``signoff sim signoff/dco.toml dither --corner tt`` on the drawn and
+extracted array then gave an offset of -1.337 kHz, a step of 27.318 kHz and
+0.5355 of a step, which meets the row (967.8 s of ngspice analysis). The
+dither unit's 10 kohm bias of attempt 2 stays. A run of the same deck at
+200 ns, before the windows were moved, read about 0.515 from 130 to 195 ns
+(13.39 over 25.98 kHz, with an offset of 0.04 kHz left in). The
+pending row's reason, the slow rise spoiling the mean, did not hold: with a
+time constant of about 1 ns the unit settles within the 6.5 ns DIV16 period.
 
 Logic of the dither and the deviation
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
