@@ -622,6 +622,23 @@ CI wall time
    band_high by 0.25 % and model_agreement by 0.043 of its 0.5 %, are now the
    largest runs that the longer steps cannot serve.
 
+   6. The dither and modulation work added the deviation divider, which made
+      the routed logic seven times larger, the carry and dither transients,
+      and the model's dither, deviation and common-mode runs. CI on a clean
+      clone of 9e04502 took about 85 minutes. The flow's detailed routing
+      took 21 of its 35 minutes standalone on two threads (``make flow``),
+      and 12 of 23 on four, with the same routed result and slacks, so the
+      flow now runs on four threads. A global-routing layer adjustment of
+      0.6 on metal1 and 0.3 on metal2 halved the router's first-pass
+      violations (4,516 against 8,450) but left 16 of them for several
+      passes, and routing took 1,217 s against 1,264, so it was dropped. CI
+      on a clean clone of 16fa9f1 then took 90 minutes, with 400
+      CPU-minutes of benches: its spec check ended 66 minutes in, with the
+      flow submitted 34 minutes in and the dither bench, the last own row,
+      44 minutes in, and the faults took 24 minutes after it. The faults
+      grew from 16 to 24 minutes because the model bench under the fault
+      lsb_switch_on_outp now runs to its end at fast instead of stopping.
+
 Time points spent on breakpoints and a lowered trtol
    Cuts of 40 ns of the start-up deck at tt, run by plain ngspice with
    signoff's start-up lines, took 17,860 time points and 151 s with the seeded
@@ -1422,9 +1439,10 @@ to 50 mV halves the apparent shortfall at 3.5 ns. Read differentially,
 (i_p - i_n)/2, the unit of attempt 1 gives 0.80 ns at tt and 1.24 ns at slow
 in a deck of one unit, so the row is missed by the capacitance itself too.
 
-The mean frequency at FINE_FRAC 16 (row dither_mean) is what the slow rise
-spoils, and it is missed too (see below). The dither unit now has the 10 kohm
-bias of attempt 2.
+The mean frequency at FINE_FRAC 16 (row dither_mean) was expected to suffer
+from the slow rise, but once the dither deck was corrected it met its row
+(see below), so the slow rise costs little of the mean. The dither unit now
+has the 10 kohm bias of attempt 2.
 
 Carry step on transistors
 ~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1525,7 +1543,8 @@ The datapath made the logic about seven times larger, 95,497 um2 of cells
 against 13,400, and the stock flow's detailed router did not close at a
 placement density of 0.6 (about 5,500 violations after three passes), so the
 core utilisation went from 35 to 30 % and the placement density to 0.45. The
-flow now takes about 32 minutes on two threads against 4.6. Its power from
+flow now takes about 35 minutes on two threads and 23 on four (``make flow``
+alone on the machine), against 4.6 before. Its power from
 gate-level activity on the routed netlist at typical is 3.33 mW for an
 estimation at T = 4096 and 3.32 mW for 50 us of modulation at 1 Mb/s with the
 dither running, 1.84 mW of it in the clock tree and 1.44 mW inside the flops,
