@@ -182,12 +182,11 @@ gives sidebands at multiples of f_DIV16/32 (4.7 MHz and up), at most -72 dBc
 at 1 MHz is at most -154.6 dBc/Hz (model, every corner, from the accumulator's
 own sequence and the corner's fine step, CI run of 16fa9f1). Random data at
 1 Mb/s has a null at 1 MHz, and at 0.5 MHz the same noise reaches -137.1
-dBc/Hz.
+dBc/Hz (model, slow, same run).
 
 With FINE_FRAC 16 the frequency moves by 0.536 of a fine step at typical
 (transistors with the logic in co-simulation, fine bank extracted, CI run of
-16fa9f1), against 0.5. The integer
-code on FINE is not affected. Note that DITHER's own settling is slower than
+16fa9f1), against 0.5. The integer code on FINE is not affected. Note that DITHER's own settling is slower than
 its row asks (about 1 ns against 0.5 ns), which still leaves the unit settled
 well within a DIV16 period of about 6.5 ns.
 
@@ -233,9 +232,8 @@ lies outside 3040 to 4800, or while a modulated code is clamped at 0 or at
 avoid the clamp. The true deviation at 250 and 500 kHz, from an estimate at T = 2^15 and
 at the estimate's channel or 80 MHz away, is within 0.82 % of DEVIATION
 (model, every corner, CI run of 16fa9f1), with the fraction taken at its
-ideal value. The
-dithered half step on transistors (see above) was 0.036 of a step above its
-ideal value, about 1 kHz at typical.
+ideal value. The dithered half step on transistors (see above) was 0.036 of
+a step above its ideal value, about 1 kHz at typical.
 
 At each data edge the integer code changes by up to 2 · DEV_CODE / 32, and
 when the channel sits at the 127 to 128 carry the bits switch at different

@@ -492,5 +492,5 @@ logic and the model that came with them added the repairs L1 to L8.
    * - L8
      - The planted fault lsb_switch_on_outp was caught only because the model's AC runs biased the tank at VDD/2 rather than at its own level
      - medium
-     - The AC runs take the banks at the tank's mean level in the calibration transient (0.59 to 0.61 V). The fault is still caught, now because bit 4's switch conducts over the swing: in the CI run of 9e04502 freq_error_pct was 0.757 % at tt, 0.974 % at slow and 1.124 % at cold against 0.5 %. At fast the model bench stopped there with a math domain error (its DEV_CODE of 368 toggles FINE_FRAC between equal fractions, so the dither noise at 1 MHz is nil and its logarithm failed); the bench now gives that fraction minus infinity, and ``signoff sim`` of the fault at fast alone then printed 0.512 %
+     - The AC runs take the banks at the tank's mean level in the calibration transient (0.59 to 0.61 V). The fault is still caught, now because bit 4's switch conducts over the swing: in the CI run of 9e04502 freq_error_pct was 0.757 % at tt, 0.974 % at slow and 1.124 % at cold against 0.5 %. At fast the model bench stopped there with a math domain error (its DEV_CODE of 368 toggles FINE_FRAC between equal fractions, so the dither noise at 1 MHz is nil and its logarithm failed); the bench now gives that fraction minus infinity, and in the CI run of 16fa9f1 the fault gave 0.757, 0.974, 1.124 and 0.512 % at tt, slow, cold and fast
      - Planted fault lsb_switch_on_outp on row model_agreement

@@ -19,7 +19,7 @@ grep -q '^threads(1)$' "$drc_deck" || { echo "flow: the DRC deck sets no thread 
 
 # Run one make target of the flow with four threads
 # Its detailed routing took 21 of its 35 minutes on two threads, and in CI the
-# flow is submitted about 20 minutes in, beside the ngspice runs.
+# flow is submitted about 34 minutes in and is among the last runs to end.
 flow_make() {
     make -C "$FLOW_HOME" DESIGN_CONFIG="$PWD/flow/config.mk" WORK_HOME="$work" \
         FLOW_VARIANT=dco NUM_CORES=4 KLAYOUT_DRC_FILE="$drc_deck" "$1" > "$work/$1.log" 2>&1 \

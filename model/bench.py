@@ -285,6 +285,7 @@ def fine_range_error(model, transistors):
 
 def band_level(frequency, density, band):
     # Take L(f) as the mean one-sided density over the band, halved
+    # Both codes that the data toggles between can hold one fraction, so the dither adds nothing there.
     inside = (frequency >= band[0]) & (frequency <= band[1])
     level = numpy.mean(density[inside]) / 2
     return (10 * math.log10(level) if level > 0 else -math.inf), inside.sum()
@@ -301,7 +302,7 @@ def dither_noise(step_hz, divided_hz, dev_code, centre, band=DITHER_BAND):
     if not abs(total - phase.var()) <= 0.01 * phase.var():
         raise BenchError(f"Welch estimate holds {total:.4g} rad^2 against a phase variance of {phase.var():.4g}")
 
-    # Both codes that the data toggles between can be whole fine codes, so the dither adds nothing
+    # Read the row's band and the side bands
     sides = {name: band_level(frequency, density, side)[0] for name, side in DITHER_SIDE_BANDS.items()}
     level, bins = band_level(frequency, density, band)
     return level, bins, frequency[1], segments, sides
