@@ -244,7 +244,7 @@ of 16fa9f1).
 Electrical characteristics
 --------------------------
 
-The table below comes from spec/values.csv of the CI run of commit 5e71ccb on a
+The table below comes from spec/values.csv of the CI run of commit 16fa9f1 on a
 clean clone, at the corners tt (tt, 1.8 V, 27 C), slow (ss, 1.7 V, 85 C,
 resistors and capacitors high), cold (ss, 1.7 V, -10 C, resistors and
 capacitors high) and fast (ff, 1.9 V, -10 C, resistors and capacitors low).
@@ -266,8 +266,8 @@ fine range inside the sequence's masks, a difference of two frequencies,
 reads about 2 % low. The band, tuning, fine and model benches keep steps of at
 most 5 ps or are small-signal runs.
 
-The model bench of the same run gives these figures at the estimation code of
-each corner (``spec/model/CORNER/command.log``).
+The model bench of the CI run of commit 5e71ccb gives these figures at the
+estimation code of each corner (``spec/model/CORNER/command.log``).
 
 ======  ===========  =========  =========  =======  ==========  ======  ======  =====  =====  ==========
 Corner  MSB, LSB     Frequency  True step  DELTA_N  Estimated   Error   Noise   Q      Swing  At 1 MHz
@@ -284,6 +284,10 @@ The estimation code is the one the model bench picks with FINE = 128 inside
 start with T = 2^15, and the true step is (f(255) - f(0)) / 255 at that code
 from the model's frequencies. Q is the tank's loaded Q, and the swing is the
 differential peak from the model bench's transients at that frequency.
+
+The model's frequencies hold with 30 fF of PA load a side, the load of the
+whole-circuit transients that it is calibrated on and compared with. A lighter
+load runs the tank higher than the model.
 
 Typical curves
 --------------
@@ -392,6 +396,8 @@ Limitations
   divider, which is idle but for about 100 REF cycles after each estimate, and
   their clock is not gated yet.
 - DITHER's own settling row is not met (see Fractional fine steps).
+- After EN rises, the off MSB plates exceed the kit's 1.95 V limit at a
+  1.9 V supply until they settle to VMID; the table gives the settled peak.
 - At cold, about 0.2 % of parts can count 1 to 3 DIV16 edges in 40 ns with a
   stopped tank, from a screen of 3000 operating points of the divider. That is
   far below the count floor, so such an estimation still ends in EST_ERROR.

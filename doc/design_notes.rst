@@ -928,8 +928,12 @@ Plate stress read before the plates settled
    In the kicked band deck the on switch of MSB bit 3 saw more while its
    plates recovered from the kick: 2.007 V in the first 10 ns at fast, 1.968 V
    from 20 to 40 ns and 1.941 V from 40 to 56 ns. The rows judge the settled
-   state, so this early excess above 1.95 V is not covered. Whether a start-up
-   from EN, which has no kick, shows it was not run.
+   state, so this early excess above 1.95 V is not covered. A start-up from EN
+   also drives the off plates above 1.95 V at a 1.9 V supply until they settle
+   to VMID: EN's common-mode step on the tank couples through the MIMs onto the
+   off plates, which return to VMID only through the banks' bias resistors. No
+   bench of the project reads the plates after EN, and the rows judge only the
+   settled state.
 
 Headline of make run at zero
    ``make run`` on a clean clone with an empty HOME ran 33 minutes and ended
@@ -1371,6 +1375,16 @@ Model bench stopped by a fraction without dither noise
    and the dither noise -339.9 dBc/Hz: with this DEV_CODE every FINE_FRAC
    keeps one fraction under both data states, so that figure is rounding
    residue.
+
+PA load of the model unstated
+   The whole-circuit transients that the model is calibrated on and compared
+   with load each tank node with 30 fF, the largest PA load that the port
+   table allows, and the model's frequencies hold with that load. The
+   datasheet gave the port range of 0 to 30 fF and the model's agreement
+   without naming that load, while a lighter load runs the tank higher than
+   the model. The datasheet's model table, its characteristics row and the
+   README now name the 30 fF. No bench of the project runs the model against
+   the transistors at another load.
 
 Dither and direct modulation
 ----------------------------

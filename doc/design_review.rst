@@ -147,8 +147,8 @@ Changes to the architecture
    * - A7
      - An off bank unit's plates reach 2.5 V at fast against a 1.95 V oxide limit
      - high
-     - Plate bias from VMID at 0.65 VDD
-     - Own rows bank_plate_stress and bank_switch_stress at every corner, from the plates bench, settled under both band ends' swing
+     - Plate bias from VMID at 0.65 VDD. It holds once the plates have settled; after EN at a 1.9 V supply they still exceed 1.95 V
+     - Own rows bank_plate_stress and bank_switch_stress at every corner, from the plates bench, settled under both band ends' swing. No bench reads the plates after EN
    * - A8
      - Without the co-simulation, DIV16 drives nothing
      - low

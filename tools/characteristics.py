@@ -28,12 +28,12 @@ ROWS = (
     ("sequence", "Count error, estimation sequence", "fine bank extracted"),
     ("sequence_fine_range", "Fine range inside the sequence's masks", "fine bank extracted"),
     ("step_estimate", "Step estimate error, 2^15-cycle mask", "model"),
-    ("model_agreement", "Model frequency error, worst of five codes", "model and transistors"),
+    ("model_agreement", "Model frequency error, worst of five codes, 30 fF PA load a side", "model and transistors"),
     ("phase_noise", "Phase noise at 1 MHz offset (estimate)", "model"),
     ("divider_ratio", "Tank over DIV16 frequency", "schematic"),
     ("divider_rest", "DIV16 edges with no tank swing", "schematic"),
     ("divider_rest_mismatch", "DIV16 edges with no tank swing", "schematic"),
-    ("bank_plate_stress", "Off bank plate peak voltage", "fine bank extracted"),
+    ("bank_plate_stress", "Off bank plate peak voltage, settled", "schematic"),
 )
 
 

@@ -41,9 +41,12 @@ and are simulated from their schematics with estimated wire loads, which carry
 the resistance and capacitance of their metal and which signoff's "on the
 schematic" says. The model rows come from the Python model and its block runs,
 the logic rows from the Icarus testbench of the RTL, and the flow rows from
-the stock OpenROAD flow's reports of the routed logic. In that run the spec
-check of dco.toml met 38 of its 39 binding rows and the phase-noise stretch
-row. The one missed, DITHER's settling, stands on `signoff/pending`, so
+the stock OpenROAD flow's reports of the routed logic. The model is
+calibrated on, and compared with, whole-circuit transients that load each
+tank node with 30 fF of PA load, so its agreement with the transistors holds
+with that load; a lighter load runs the tank higher than the model. In that
+run the spec check of dco.toml met 38 of its 39 binding rows and the
+phase-noise stretch row. The one missed, DITHER's settling, stands on `signoff/pending`, so
 dco.toml ended in `SIGNOFF OPEN`, with its four planted faults caught. The
 fine bank's own configuration ended in `SIGNOFF PASS`, 330 tests passed, and
 .ci/run exited 0.
