@@ -83,7 +83,8 @@ The channel is set by MSB, LSB and FINE_IN together. In the model of the CI
 run named under Electrical characteristics, an MSB step at typical is 28 to 51
 MHz, an LSB step 1.5 to 3.6 MHz and a fine step about 28 kHz, all growing with
 the frequency. Each bank's step lies inside the range of the banks below it,
-so every frequency from 2.40 to 2.48 GHz can be reached at every corner. The
+so every frequency from 2.40 to 2.48 GHz can be reached at tt, slow, cold and
+fast, but not at ff_hot (see Limitations). The
 code that gives a channel moves with process, supply and temperature by about
 seven MSB steps (see the plot of frequency against code), so it must come from
 your radio's frequency loop or a count against REF, not from a fixed table.
@@ -396,6 +397,11 @@ Limitations
   divider, which is idle but for about 100 REF cycles after each estimate, and
   their clock is not gated yet.
 - DITHER's own settling row is not met (see Fractional fine steps).
+- At ff_hot (ff, 1.7 V, 85 C, resistors and capacitors high) the all-ones
+  code runs at 2.4545 GHz, 1.0 % under the 2.48 GHz that the band must reach
+  (``signoff sim signoff/dco.toml band --corner ff_hot`` on commit 9f0ab38,
+  transistors, fine bank extracted, rest on the schematic), so 2.455 to
+  2.48 GHz cannot be reached there.
 - After EN rises, the off MSB plates exceed the kit's 1.95 V limit at a
   1.9 V supply until they settle to VMID; the table gives the settled peak.
 - At cold, about 0.2 % of parts can count 1 to 3 DIV16 edges in 40 ns with a

@@ -1730,3 +1730,32 @@ mid code (2.73 GHz at ss_rc_low_cold).
 The settle bench finds the 1 % point on the grid of its probe period (0.41
 ns), so tau_ns moves in steps of 0.089 ns. This is why ss_rc_low_hot and
 ff_rc_high_hot both read 1.78 ns.
+
+Band top at ff_hot
+   The locked limits now hold the crossing ff_rc_high_hot as CI's corner
+   ff_hot (ff, 1.7 V, 85 C, resistors and capacitors high) for the band,
+   tuning and fine rows. On commit 9f0ab38 ``signoff sim signoff/dco.toml
+   BENCH --corner ff_hot`` gave, with the fine bank extracted and the rest on
+   the schematic with its wire loads:
+
+   ========  ==================  ===========  ===================
+   Bench     Figure              ff_hot       Limit
+   ========  ==================  ===========  ===================
+   band      f_low_ghz           1.8924       at most 2.40 GHz
+   band      f_high_ghz          2.4545       at least 2.48 GHz
+   tuning    lsb_over_fine       0.481        at most 1
+   tuning    msb_over_lsb        0.457        at most 1
+   fine      step_min_khz        37.36        at least 10 kHz
+   fine      step_max_khz        38.89        at most 60 kHz
+   ========  ==================  ===========  ===================
+
+   The band top misses by 1.0 %. Cause: the wire loads and the drawn array
+   took the all-ones code down after the first crossings table on the drawn
+   array was made (2.582 GHz there on febda6e), and at ff_hot, by the locked
+   limits' own comment, the MOS capacitance rises while the MIMs sit at their
+   high corner, so this corner now runs 1.2 % under slow (2.4841 GHz in the
+   CI run of 57355b5). Fix: not built yet. The band bottom has 240 MHz of
+   margin at fast, so the whole band can rise by the 1.1 % needed, through
+   less fixed capacitance on the tank or a smaller coil; the fine, LSB and MSB
+   steps and the negative conductance at slow move with it and must be run
+   again. The row stands on ``signoff/pending`` with no attempt recorded yet.

@@ -97,7 +97,12 @@ fine bank's own configuration ended in `SIGNOFF PASS`, 330 tests passed, and
 The phase-noise row is a stretch row and a Leeson estimate from `.noise`, since
 ngspice has no periodic noise analysis. The last fifteen rows, from the
 settling of fine bit 7 on, are the project's own. The worst band top,
-2.484 GHz at slow, is 0.17 % above its row. The model also prints the dither
+2.484 GHz at slow, is 0.17 % above its row. The locked limits have since
+added the corner ff_hot (ff, 1.7 V, 85 C, resistors and capacitors high) for
+the band, tuning and fine rows, which this run did not hold. There the band
+top is 2.4545 GHz, 1.0 % under its row (`signoff sim signoff/dco.toml band
+--corner ff_hot` on commit 9f0ab38, fine bank extracted, rest on the
+schematic), and the row band_high stands on `signoff/pending`. The model also prints the dither
 noise beside the row's 1 MHz, where random data at 1 Mb/s has a null: at most
 -137.1 dBc/Hz at 0.5 MHz and -146.6 dBc/Hz at 1.5 MHz, both at slow.
 
