@@ -4,7 +4,9 @@ Design review
 The plan was reviewed before design work began, and each later change to the
 architecture was reviewed again before it was built. Every finding below has
 a test or a run that covers it, or says plainly that its coverage comes later.
-Rows, benches and figures are those of ``signoff/dco.toml``.
+Rows, benches and figures are those of ``signoff/dco.toml``. "Every corner"
+means tt, slow, cold and fast, and for the band, tuning and fine rows also
+ff_hot, where band_high is not met yet (design notes, Band top at ff_hot).
 
 Plan
 ----

@@ -46,8 +46,8 @@ calibrated on, and compared with, whole-circuit transients that load each
 tank node with 30 fF of PA load, so its agreement with the transistors holds
 with that load; a lighter load runs the tank higher than the model. In that
 run the spec check of dco.toml met 38 of its 39 binding rows and the
-phase-noise stretch row. The one missed, DITHER's settling, stands on `signoff/pending`, so
-dco.toml ended in `SIGNOFF OPEN`, with its four planted faults caught. The
+phase-noise stretch row. The one missed, DITHER's settling, stands on
+`signoff/pending`, so dco.toml ended in `SIGNOFF OPEN`, with its four planted faults caught. The
 fine bank's own configuration ended in `SIGNOFF PASS`, 330 tests passed, and
 .ci/run exited 0.
 
@@ -102,9 +102,10 @@ added the corner ff_hot (ff, 1.7 V, 85 C, resistors and capacitors high) for
 the band, tuning and fine rows, which this run did not hold. There the band
 top is 2.4545 GHz, 1.0 % under its row (`signoff sim signoff/dco.toml band
 --corner ff_hot` on commit 9f0ab38, fine bank extracted, rest on the
-schematic), and the row band_high stands on `signoff/pending`. The model also prints the dither
-noise beside the row's 1 MHz, where random data at 1 Mb/s has a null: at most
--137.1 dBc/Hz at 0.5 MHz and -146.6 dBc/Hz at 1.5 MHz, both at slow.
+schematic), and the row band_high stands on `signoff/pending`. The model
+also prints the dither noise beside the row's 1 MHz, where random data at
+1 Mb/s has a null: at most -137.1 dBc/Hz at 0.5 MHz and -146.6 dBc/Hz at
+1.5 MHz, both at slow.
 
 ### Logic
 
